@@ -1,0 +1,31 @@
+Bootick hold bench: nine DC levels on the whole circuit
+.include cells/bootick.spice
+.include benches/loop_harness.spice
+.include benches/stimuli/hold.spice
+.model bootick_logic d_cosim simulation="$ROOT/build/logic/bootick_cosim.so"
+vack_select ack_select_unit 0 0
+
+.control
+save v(signal) v(xdut.vbot) v(change) v(direction) i(vdda) v(vdda)
+* ngspice cuts trtol to 1 once an A device is present; the analog part is
+* plain devices, so the usual 7 is restored (the delay bench moved by 1.5 %)
+set xtrtol=7
+tran 5n $&end 0 20n
+meas tran idle_current avg i(vdda) from=$&window1_begin to=$&window1_end
+meas tran idle_voltage avg v(vdda) from=$&window1_begin to=$&window1_end
+let p_idle = -idle_current * idle_voltage * 1e6
+echo "p_idle_uw = $&p_idle"
+let vsrc = v(signal)
+let vbot = v(xdut.vbot)
+let change = v(change)
+let direction = v(direction)
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt vsrc vbot change direction
+echo "vrefl $&vrefl" > bench.txt
+echo "vddd $&vddd_level" >> bench.txt
+echo "begin $&begin" >> bench.txt
+echo "end $&end" >> bench.txt
+echo "code $&code" >> bench.txt
+.endc
+.end
