@@ -39,43 +39,80 @@ aout [code_d6 code_d5 code_d4 code_d3 code_d2 code_d1 code_d0
 + msb_l7 msb_l6 msb_l5 msb_l4 msb_l3 msb_l2 msb_l1 msb_l0
 + start_l direction_l change_l] logic_out
 
+* logic output resistance, about a kit gate's; an ideal bridge straight onto
+* a gate stopped the transient with "timestep too small"
+rgate_msb0 msb_l0 msb_g0 1k
+rgate_msb1 msb_l1 msb_g1 1k
+rgate_msb2 msb_l2 msb_g2 1k
+rgate_msb3 msb_l3 msb_g3 1k
+rgate_msb4 msb_l4 msb_g4 1k
+rgate_msb5 msb_l5 msb_g5 1k
+rgate_msb6 msb_l6 msb_g6 1k
+rgate_msb7 msb_l7 msb_g7 1k
+rgate_lsb0 lsb_l0 lsb_g0 1k
+rgate_lsb1 lsb_l1 lsb_g1 1k
+rgate_lsb2 lsb_l2 lsb_g2 1k
+rgate_lsb3 lsb_l3 lsb_g3 1k
+rgate_lsb4 lsb_l4 lsb_g4 1k
+rgate_lsb5 lsb_l5 lsb_g5 1k
+rgate_lsb6 lsb_l6 lsb_g6 1k
+rgate_lsb7 lsb_l7 lsb_g7 1k
+rgate_lsb8 lsb_l8 lsb_g8 1k
+rgate_lsb9 lsb_l9 lsb_g9 1k
+rgate_lsb10 lsb_l10 lsb_g10 1k
+rgate_lsb11 lsb_l11 lsb_g11 1k
+rgate_lsb12 lsb_l12 lsb_g12 1k
+rgate_lsb13 lsb_l13 lsb_g13 1k
+rgate_lsb14 lsb_l14 lsb_g14 1k
+rgate_lsb15 lsb_l15 lsb_g15 1k
+rgate_start start_l start_g 1k
+rgate_change change_l change_g 1k
+rgate_direction direction_l direction_g 1k
+rgate_code6 code_l6 code_g6 1k
+rgate_code5 code_l5 code_g5 1k
+rgate_code4 code_l4 code_g4 1k
+rgate_code3 code_l3 code_g3 1k
+rgate_code2 code_l2 code_g2 1k
+rgate_code1 code_l1 code_g1 1k
+rgate_code0 code_l0 code_g0 1k
+
 * switch drivers
-xdrive_msb0 msb_l0 vssd vssd vddd vddd msb0 sky130_fd_sc_hd__buf_2
-xdrive_msb1 msb_l1 vssd vssd vddd vddd msb1 sky130_fd_sc_hd__buf_2
-xdrive_msb2 msb_l2 vssd vssd vddd vddd msb2 sky130_fd_sc_hd__buf_2
-xdrive_msb3 msb_l3 vssd vssd vddd vddd msb3 sky130_fd_sc_hd__buf_2
-xdrive_msb4 msb_l4 vssd vssd vddd vddd msb4 sky130_fd_sc_hd__buf_2
-xdrive_msb5 msb_l5 vssd vssd vddd vddd msb5 sky130_fd_sc_hd__buf_2
-xdrive_msb6 msb_l6 vssd vssd vddd vddd msb6 sky130_fd_sc_hd__buf_2
-xdrive_msb7 msb_l7 vssd vssd vddd vddd msb7 sky130_fd_sc_hd__buf_2
-xdrive_lsb0 lsb_l0 vssd vssd vddd vddd lsb0 sky130_fd_sc_hd__buf_2
-xdrive_lsb1 lsb_l1 vssd vssd vddd vddd lsb1 sky130_fd_sc_hd__buf_2
-xdrive_lsb2 lsb_l2 vssd vssd vddd vddd lsb2 sky130_fd_sc_hd__buf_2
-xdrive_lsb3 lsb_l3 vssd vssd vddd vddd lsb3 sky130_fd_sc_hd__buf_2
-xdrive_lsb4 lsb_l4 vssd vssd vddd vddd lsb4 sky130_fd_sc_hd__buf_2
-xdrive_lsb5 lsb_l5 vssd vssd vddd vddd lsb5 sky130_fd_sc_hd__buf_2
-xdrive_lsb6 lsb_l6 vssd vssd vddd vddd lsb6 sky130_fd_sc_hd__buf_2
-xdrive_lsb7 lsb_l7 vssd vssd vddd vddd lsb7 sky130_fd_sc_hd__buf_2
-xdrive_lsb8 lsb_l8 vssd vssd vddd vddd lsb8 sky130_fd_sc_hd__buf_2
-xdrive_lsb9 lsb_l9 vssd vssd vddd vddd lsb9 sky130_fd_sc_hd__buf_2
-xdrive_lsb10 lsb_l10 vssd vssd vddd vddd lsb10 sky130_fd_sc_hd__buf_2
-xdrive_lsb11 lsb_l11 vssd vssd vddd vddd lsb11 sky130_fd_sc_hd__buf_2
-xdrive_lsb12 lsb_l12 vssd vssd vddd vddd lsb12 sky130_fd_sc_hd__buf_2
-xdrive_lsb13 lsb_l13 vssd vssd vddd vddd lsb13 sky130_fd_sc_hd__buf_2
-xdrive_lsb14 lsb_l14 vssd vssd vddd vddd lsb14 sky130_fd_sc_hd__buf_2
-xdrive_lsb15 lsb_l15 vssd vssd vddd vddd lsb15 sky130_fd_sc_hd__buf_2
-xdrive_start start_l vssd vssd vddd vddd start sky130_fd_sc_hd__buf_2
+xdrive_msb0 msb_g0 vssd vssd vddd vddd msb0 sky130_fd_sc_hd__buf_2
+xdrive_msb1 msb_g1 vssd vssd vddd vddd msb1 sky130_fd_sc_hd__buf_2
+xdrive_msb2 msb_g2 vssd vssd vddd vddd msb2 sky130_fd_sc_hd__buf_2
+xdrive_msb3 msb_g3 vssd vssd vddd vddd msb3 sky130_fd_sc_hd__buf_2
+xdrive_msb4 msb_g4 vssd vssd vddd vddd msb4 sky130_fd_sc_hd__buf_2
+xdrive_msb5 msb_g5 vssd vssd vddd vddd msb5 sky130_fd_sc_hd__buf_2
+xdrive_msb6 msb_g6 vssd vssd vddd vddd msb6 sky130_fd_sc_hd__buf_2
+xdrive_msb7 msb_g7 vssd vssd vddd vddd msb7 sky130_fd_sc_hd__buf_2
+xdrive_lsb0 lsb_g0 vssd vssd vddd vddd lsb0 sky130_fd_sc_hd__buf_2
+xdrive_lsb1 lsb_g1 vssd vssd vddd vddd lsb1 sky130_fd_sc_hd__buf_2
+xdrive_lsb2 lsb_g2 vssd vssd vddd vddd lsb2 sky130_fd_sc_hd__buf_2
+xdrive_lsb3 lsb_g3 vssd vssd vddd vddd lsb3 sky130_fd_sc_hd__buf_2
+xdrive_lsb4 lsb_g4 vssd vssd vddd vddd lsb4 sky130_fd_sc_hd__buf_2
+xdrive_lsb5 lsb_g5 vssd vssd vddd vddd lsb5 sky130_fd_sc_hd__buf_2
+xdrive_lsb6 lsb_g6 vssd vssd vddd vddd lsb6 sky130_fd_sc_hd__buf_2
+xdrive_lsb7 lsb_g7 vssd vssd vddd vddd lsb7 sky130_fd_sc_hd__buf_2
+xdrive_lsb8 lsb_g8 vssd vssd vddd vddd lsb8 sky130_fd_sc_hd__buf_2
+xdrive_lsb9 lsb_g9 vssd vssd vddd vddd lsb9 sky130_fd_sc_hd__buf_2
+xdrive_lsb10 lsb_g10 vssd vssd vddd vddd lsb10 sky130_fd_sc_hd__buf_2
+xdrive_lsb11 lsb_g11 vssd vssd vddd vddd lsb11 sky130_fd_sc_hd__buf_2
+xdrive_lsb12 lsb_g12 vssd vssd vddd vddd lsb12 sky130_fd_sc_hd__buf_2
+xdrive_lsb13 lsb_g13 vssd vssd vddd vddd lsb13 sky130_fd_sc_hd__buf_2
+xdrive_lsb14 lsb_g14 vssd vssd vddd vddd lsb14 sky130_fd_sc_hd__buf_2
+xdrive_lsb15 lsb_g15 vssd vssd vddd vddd lsb15 sky130_fd_sc_hd__buf_2
+xdrive_start start_g vssd vssd vddd vddd start sky130_fd_sc_hd__buf_2
 
 * token and code outputs
-xout_change change_l vssd vssd vddd vddd change sky130_fd_sc_hd__buf_2
-xout_direction direction_l vssd vssd vddd vddd direction sky130_fd_sc_hd__buf_2
-xout_code6 code_l6 vssd vssd vddd vddd code6 sky130_fd_sc_hd__buf_1
-xout_code5 code_l5 vssd vssd vddd vddd code5 sky130_fd_sc_hd__buf_1
-xout_code4 code_l4 vssd vssd vddd vddd code4 sky130_fd_sc_hd__buf_1
-xout_code3 code_l3 vssd vssd vddd vddd code3 sky130_fd_sc_hd__buf_1
-xout_code2 code_l2 vssd vssd vddd vddd code2 sky130_fd_sc_hd__buf_1
-xout_code1 code_l1 vssd vssd vddd vddd code1 sky130_fd_sc_hd__buf_1
-xout_code0 code_l0 vssd vssd vddd vddd code0 sky130_fd_sc_hd__buf_1
+xout_change change_g vssd vssd vddd vddd change sky130_fd_sc_hd__buf_2
+xout_direction direction_g vssd vssd vddd vddd direction sky130_fd_sc_hd__buf_2
+xout_code6 code_g6 vssd vssd vddd vddd code6 sky130_fd_sc_hd__buf_1
+xout_code5 code_g5 vssd vssd vddd vddd code5 sky130_fd_sc_hd__buf_1
+xout_code4 code_g4 vssd vssd vddd vddd code4 sky130_fd_sc_hd__buf_1
+xout_code3 code_g3 vssd vssd vddd vddd code3 sky130_fd_sc_hd__buf_1
+xout_code2 code_g2 vssd vssd vddd vddd code2 sky130_fd_sc_hd__buf_1
+xout_code1 code_g1 vssd vssd vddd vddd code1 sky130_fd_sc_hd__buf_1
+xout_code0 code_g0 vssd vssd vddd vddd code0 sky130_fd_sc_hd__buf_1
 
 * estimated wire loads: 20 fF for each select and start line run from the
 * logic to the string and comparators, 5 fF on each comparator output

@@ -117,6 +117,14 @@ vlnggen wrote a library named ``.so``
    vlnggen names its output after the first ``.v`` file and the sources are
    ``.sv``. The Makefile renames the library to ``bootick_cosim.so``.
 
+Bridge outputs stopped the transient
+   With ``trtol`` restored to 7, the delay bench at ss_hot stopped at 5.8 us
+   with "timestep too small" at the branch of a d_cosim output bridge, where
+   a noise breakpoint met a logic edge. Each bridge output was an ideal
+   source straight onto a kit gate. A 1 kOhm resistor, about the output
+   resistance of a kit gate, now sits between each bridge and its kit
+   buffer, and the same run completes.
+
 Benches
 -------
 

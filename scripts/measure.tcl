@@ -221,13 +221,31 @@ proc measure::step_errors {waves tokens vrefl begin end settle} {
   return $errors
 }
 
-# largest |input - tap| in LSB over [begin, end]
-proc measure::track_error {waves vrefl begin end} {
+# largest |input - DAC level| in LSB over [begin, end]; the DAC level is
+# piecewise constant, the settled tap of the loop's current state: the tap
+# at 'begin', and from each token on the tap read 'settle' seconds after it,
+# so switching glitches and comparator kicks of the tap are not counted
+proc measure::track_error {waves tokens vrefl begin end settle} {
   variable lsb
-  set worst 0.0
-  foreach t [column $waves time] input [column $waves vsrc] tap [column $waves vbot] {
+  set times [column $waves time]
+  set tap [column $waves vbot]
+  set switches [list [list $begin [sample $times $tap $begin]]]
+  foreach token $tokens {
+    set t [lindex $token 0]
     if {$t < $begin || $t > $end} continue
-    set error [expr {abs($input - $tap) / $lsb}]
+    lappend switches [list $t [sample $times $tap [expr {$t + $settle}]]]
+  }
+  set worst 0.0
+  set index 0
+  set count [llength $switches]
+  set level [lindex $switches 0 1]
+  foreach t $times input [column $waves vsrc] {
+    if {$t < $begin || $t > $end} continue
+    while {$index + 1 < $count && [lindex $switches [expr {$index + 1}] 0] <= $t} {
+      incr index
+      set level [lindex $switches $index 1]
+    }
+    set error [expr {abs($input - $level) / $lsb}]
     if {$error > $worst} {
       set worst $error
     }
@@ -359,7 +377,7 @@ proc measure::main {bench folder {stimulus ""}} {
     sine - ramp - step - span {
       set inside [count_between $tokens $begin $end]
       report tokens $inside %d
-      report track_error_lsb [track_error $waves $vrefl $begin $end]
+      report track_error_lsb [track_error $waves $tokens $vrefl $begin $end 250e-9]
       report step_errors [step_errors $waves $tokens $vrefl $begin $end 250e-9] %d
       set ideal [ideal_crossings $waves $vrefl [setting $settings code] $begin $end]
       report ideal_crossings $ideal %d

@@ -53,7 +53,7 @@ test track-known-answer {two LSB of error reads 2.0} -body {
     {time vsrc vbot}
     {0 0.40625 0.4} {1e-6 0.40625 0.4}
   }]
-  approx [measure::track_error $waves 0.2 0 1e-6] 2.0 1e-9
+  approx [measure::track_error $waves {} 0.2 0 1e-6 250e-9] 2.0 1e-9
 } -result 1
 
 test track-worst-first {the larger error is found when it comes first} -body {
@@ -61,7 +61,7 @@ test track-worst-first {the larger error is found when it comes first} -body {
     {time vsrc vbot}
     {0 0.4046875 0.4} {1e-6 0.4021875 0.4} {2e-6 0.4021875 0.4}
   }]
-  approx [measure::track_error $waves 0.2 0 2e-6] 1.5 1e-9
+  approx [measure::track_error $waves {} 0.2 0 2e-6 250e-9] 1.5 1e-9
 } -result 1
 
 test track-worst-last {the larger error is found when it comes last} -body {
@@ -69,7 +69,7 @@ test track-worst-last {the larger error is found when it comes last} -body {
     {time vsrc vbot}
     {0 0.4021875 0.4} {1e-6 0.4021875 0.4} {2e-6 0.4046875 0.4}
   }]
-  approx [measure::track_error $waves 0.2 0 2e-6] 1.5 1e-9
+  approx [measure::track_error $waves {} 0.2 0 2e-6 250e-9] 1.5 1e-9
 } -result 1
 
 test track-sign {an input below the tap counts as error too} -body {
@@ -77,7 +77,16 @@ test track-sign {an input below the tap counts as error too} -body {
     {time vsrc vbot}
     {0 0.3953125 0.4} {1e-6 0.3953125 0.4}
   }]
-  approx [measure::track_error $waves 0.2 0 1e-6] 1.5 1e-9
+  approx [measure::track_error $waves {} 0.2 0 1e-6 250e-9] 1.5 1e-9
+} -result 1
+
+test track-settled-level {a switching glitch of the tap is not counted, the level after a token is} -body {
+  set waves [table {
+    {time vsrc vbot}
+    {0 0.4015625 0.4} {0.9e-6 0.4040 0.4} {1.0e-6 0.4040 0.4} {1.0005e-6 0.4040 0.3800}
+    {1.001e-6 0.4040 0.403125} {2e-6 0.4040 0.403125}
+  }]
+  approx [measure::track_error $waves {{1e-6 1}} 0.2 0 2e-6 250e-9] 1.28 1e-9
 } -result 1
 
 # tap steps
@@ -224,7 +233,7 @@ test input-unknown-bench {an unknown bench name fails} -body {
 } -returnCodes error -match glob -result {unknown bench*}
 
 test input-missing-column {a wave table without vbot fails} -body {
-  measure::track_error [table {{time vsrc} {0 0.4} {1e-6 0.4}}] 0.2 0 1e-6
+  measure::track_error [table {{time vsrc} {0 0.4} {1e-6 0.4}}] {} 0.2 0 1e-6 250e-9
 } -returnCodes error -match glob -result {*no column 'vbot'}
 
 cleanupTests

@@ -1,0 +1,151 @@
+Bootick datasheet
+=================
+
+Bootick is a clockless, event-driven 7-bit delta-modulation ADC for SKY130.
+Two continuous-time comparators compare the input with two taps of an
+unbuffered segmented resistor string, one LSB apart, with a one-LSB guard on
+the lower comparator. An asynchronous controller issues one
+change-and-direction token at each level crossing and moves the string one
+LSB. With the input still, no token is issued and only bias current flows.
+
+This is a first cut. Every figure below comes from the schematic (hand-written
+SPICE with junction areas and estimated wire loads, the logic as RTL in
+d_cosim). Nothing is drawn yet, so no figure comes from an extracted layout,
+and the real-number model does not exist yet.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - ``vin``
+     - input
+     - Sensor signal, 0.2 to 0.6 V
+   * - ``vrefh``, ``vrefl``
+     - input
+     - Reference pair, 0.6 V and 0.2 V, sourcing the string current
+   * - ``ibias``
+     - input
+     - Bias current, 1 uA into the pin
+   * - ``ack``
+     - input
+     - Acknowledge, four-phase, returned within 50 ns
+   * - ``rst_n``
+     - input
+     - Asynchronous reset, active low: code 64, ``change``, ``direction``
+       and the controller cleared
+   * - ``change``, ``direction``
+     - output
+     - The token: ``direction`` (1 is up) is valid before ``change`` rises
+       and is held until ``ack``
+   * - ``code6`` to ``code0``
+     - output
+     - DAC state, binary; vbot = vrefl + code x 3.125 mV
+   * - ``vdda``, ``vssa``
+     - supply
+     - Analog supply, 1.62 to 1.98 V
+   * - ``vddd``, ``vssd``
+     - supply
+     - Logic supply, same range
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - typical
+     - 1.8 V
+     - 27 C
+     - nominal
+   * - ss_cold
+     - slow
+     - 1.62 V
+     - -20 C
+     - high
+   * - ss_hot
+     - slow
+     - 1.62 V
+     - 85 C
+     - high
+   * - ff_hot
+     - fast
+     - 1.98 V
+     - 85 C
+     - low
+
+The input comes from a 10 kOhm source in every testbench, with seeded
+gaussian noise of 100 uV rms held for 100 ns a sample (an estimate of the
+comparators' input noise from ``.noise``, see below). The acknowledge is
+returned after 1 ns, and after 50 ns where a bench says so.
+
+Results
+-------
+
+RESULTS_SECTION
+
+Definitions
+-----------
+
+Token count and steps
+   A token is a rising edge of ``change``. Its direction is ``direction`` at
+   that edge. A step error is a token whose tap, read 250 ns after the token
+   while both comparators are equalized, did not move one LSB its way, plus
+   each tap move that no token explains.
+
+Tracking error
+   The largest distance between the input (the source voltage ahead of the
+   10 kOhm) and the DAC level, in LSB. The DAC level is piecewise constant:
+   the settled tap of the loop's state, read 250 ns after each token.
+   Switching glitches of the tap and the comparators' kick on it are not
+   part of the DAC level.
+
+Token error
+   The magnitude of the difference between the tokens issued and the level
+   crossings of an ideal quantizer with a one-LSB guard fed the same input
+   from code 64.
+
+Delay
+   From the input's crossing of the ideal trip to the last entry of vbot into
+   half an LSB of the value it settles at, for each token of the delay bench
+   (2 mV overdrive from the rest point and from 2 LSB on the far side, at a
+   segment boundary and mid-substring, acknowledge after 1 ns and 50 ns).
+   vbot is judged until the next token or the next move of the input.
+
+Comparator noise
+   The input-referred noise of each comparator is an estimate: the first
+   stage's output noise from ``.noise`` (100 Hz to 1 GHz, default solver)
+   divided by its DC gain. ngspice has no periodic noise analysis and its
+   devices are silent in a transient, so the whole-circuit benches add the
+   estimate as seeded noise at the input.
+
+Power
+   ``p_analog_uw`` is the average ``vdda`` power over the sine period. The
+   reference pair carries about 50 uA through the string (20 uW from the
+   references at tt), which is stated apart from the supply. The logic
+   supply is not included.
+
+Stability and start-up
+----------------------
+
+Bootick has no feedback amplifier and no self-biased block. The bias comes
+from the bench current and the comparators run open loop, so there is no
+stability or start-up figure to give. The tracking loop rests when the input
+lies inside its two-LSB window, and the hold bench, which holds nine DC
+levels for 10 us each, is the check that it does.
+
+Next step
+---------
+
+A matching output DAC on the same string, for the mote's continuous-time
+filter.
