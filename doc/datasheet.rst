@@ -92,7 +92,139 @@ returned after 1 ns, and after 50 ns where a bench says so.
 Results
 -------
 
-RESULTS_SECTION
+Every figure below is from one run of ``signoff run signoff/bootick.toml``
+(``make test``) on a clean clone of commit ebc2894 on 2026-12-20, on the
+schematic. Rows that are missed stand in ``signoff/pending``.
+
+.. list-table:: Loop on transistors, logic in d_cosim
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Limit
+   * - Tokens during nine DC holds
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0 (and 0 in each of 10 mismatch samples at tt)
+   * - Delay, 2 mV overdrive crossing to settled tap (worst, ns)
+     - 403
+     - 434
+     - 586
+     - 437
+     - 200 (missed)
+   * - Ramp tracking error (LSB)
+     - 1.68
+     - 1.73
+     - 2.14
+     - 1.80
+     - 2 (missed at ss_hot)
+   * - Ramp token error, step errors
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - Step token error (tokens)
+     - 0
+     - 4
+     - 3
+     - 3
+     - 0 (missed)
+   * - Code and change with rst_n pulled low mid-token
+     - 64, low
+     - 64, low
+     - 64, low
+     - 64, low
+     - 64, low
+
+.. list-table:: Sine, full period at tt only
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Analog supply power while tracking (uW)
+     - 22.4
+     - 60
+   * - Tracking error (LSB)
+     - 1.70
+     - 2
+   * - Step errors
+     - 0
+     - 0
+   * - Tokens against an ideal one-LSB-guard quantizer
+     - 247 against 247
+     -
+   * - Idle power, input held still (uW, stretch)
+     - 21.6
+     - 25
+   * - Full-span step and both rails held (token error, step errors,
+       tokens while clipped)
+     - 0, 0, 0
+     - 0, 0, 0
+
+.. list-table:: Blocks
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Limit or budget
+   * - Comparator offset sigma, upper and lower (mV, 30 samples)
+     - 0.46, 0.51
+     -
+     -
+     -
+     - 0.6
+   * - Comparator decision, 2 mV overdrive from 2 LSB away (ns)
+     - 183
+     - 210
+     - 243
+     - 189
+     - 60 (missed)
+   * - DAC INL (LSB)
+     - 0.068
+     - 0.115
+     - 0.076
+     - 0.076
+     - 0.5 (0.27 worst of 10 samples at tt)
+   * - DAC DNL (LSB)
+     - 0.072
+     - 0.133
+     - 0.081
+     - 0.079
+     - 0.25 (0.18 worst of 10 samples at tt)
+   * - Tap settling, one-LSB move, comparators as load (ns)
+     - 88
+     - 91
+     - 92
+     - 73
+     - 55 (missed)
+   * - Holdoff (ns)
+     - 318
+     - 360
+     - 342
+     - 286
+     - 250 to 400
+
+From ``signoff sim signoff/bootick.toml offset --corner tt --samples 0`` and
+``signoff sim signoff/bootick.toml dac --corner tt --samples 0`` on the same
+design: the lower comparator's guard is 3.14 mV, the upper comparator's
+input noise is estimated at 98 uV rms, both comparators and the bias bank
+draw 10.97 uA with each input 50 uV inside its trip, and the string draws
+49.6 uA from the references.
+
+.. figure:: sine_tt.png
+
+   Input against the DAC level over one sine period at tt, from the sine
+   bench of the signoff run above.
 
 Definitions
 -----------

@@ -5,8 +5,10 @@ The plan was reviewed before design work by reviewers who had no part in it
 and who were given only the requirements and the plan. They worked concrete
 cases by hand from the kit's model parameters and simulated nothing. Each
 finding below names the test or run that covers it in this project and the
-result so far. Results name the run that gave them (bench, corner and
-command), and a finding whose test does not exist yet says so.
+result so far. Unless a result names another run, it comes from ``signoff
+run signoff/bootick.toml`` (``make test``) on a clean clone of commit ebc2894
+on 2026-12-20, on the schematic. A finding whose test does not exist yet says
+so.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +31,7 @@ command), and a finding whose test does not exist yet says so.
      - The comparator bench (project row ``comparator_decision``, every
        corner) and the delay bench (locked row ``delay``, every corner),
        stepping from the rest point and from two LSB on the far side at a
-       mid-substring tap. Open. ``comparator.decision_ns`` is 183 ns at tt and 243 ns at ss_hot against the budget of 60 ns, and ``delay.delay_ns`` reaches 404 ns at tt and 437 ns at ff_hot against 200 ns (``signoff sim signoff/bootick.toml comparator`` and ``delay``, one run a corner, first cut). Both rows are in ``signoff/pending``.
+       mid-substring tap. Open. ``comparator.decision_ns`` is 183 ns at tt and 243 ns at ss_hot against the budget of 60 ns, and ``delay.delay_ns`` reaches 403 ns at tt and 586 ns at ss_hot against 200 ns. Both rows are in ``signoff/pending``.
    * - R2
      - ss_hot, one-LSB move of vtop at the mid-substring tap: the gate-drain
        overlap of the output-side native is multiplied by the first-stage
@@ -38,7 +40,7 @@ command), and a finding whose test does not exist yet says so.
      - Cascodes keep the pair drains still. String budget 55 ns at ss_hot
        with the real comparators as the load.
      - The dac bench's ``settle_ns`` with both transistor comparators on the
-       taps (project row ``dac_settling``, every corner). Open. ``settle_ns`` is 88 ns at tt and 92 ns at ss_hot against 55 ns (``signoff sim signoff/bootick.toml dac``, first cut). Both taps move together through about 120 kOhm at mid-substring. In ``signoff/pending``.
+       taps (project row ``dac_settling``, every corner). Open. ``settle_ns`` is 88 ns at tt and 92 ns at ss_hot against 55 ns. Both taps move together through about 120 kOhm at mid-substring. In ``signoff/pending``.
    * - R3
      - tt, a 10-LSB step landing half an LSB past a level: the first stage
        is still past its trip when the holdoff ends, so the controller
@@ -49,7 +51,7 @@ command), and a finding whose test does not exist yet says so.
        decision after re-arm is fresh.
      - The step bench: steps of 10 and 16 LSB up and down landing 0.1, 0.5
        and 0.9 LSB past a level (project row ``step_tokens``, every
-       corner). Open at the slow and fast corners. ``step.token_error`` is 0 at tt and 4, 3 and 3 at ss_cold, ss_hot and ff_hot (``signoff sim signoff/bootick.toml step``, first cut). In ``signoff/pending``.
+       corner). Open at the slow and fast corners. ``step.token_error`` is 0 at tt and 4, 3 and 3 at ss_cold, ss_hot and ff_hot. In ``signoff/pending``.
    * - R4
      - Any corner, acknowledge after 2 ns: the handshake ends while
        ``ready`` is still high from the last interval, so the controller
@@ -71,7 +73,7 @@ command), and a finding whose test does not exist yet says so.
        of 300 Ohm or less at ss_cold, DNL budget 0.1 LSB.
      - The dac bench's ``boundary_dnl_lsb`` and ``tap_gap_mv`` at every
        corner, and a hold level 1 mV past the crossing from code 111 to 112
-       at every corner and in 10 mismatch samples. The locked rows are met: INL at most 0.115 LSB, DNL at most 0.133 LSB (over the plan's 0.1 LSB at ss_cold, in the middle of a segment), boundary DNL at most 0.081 LSB and the tap gap at most 0.50 mV over the four corners; the hold bench, with its level 1 mV past the crossing from code 111 to 112, gives no token at any corner or in 10 mismatch samples at tt (``signoff sim`` of ``dac`` and ``hold``, first cut).
+       at every corner and in 10 mismatch samples. The locked rows are met: INL at most 0.115 LSB, DNL at most 0.133 LSB (over the plan's 0.1 LSB at ss_cold, in the middle of a segment), boundary DNL at most 0.081 LSB and the tap gap at most 0.50 mV over the four corners; the hold bench, with its level 1 mV past the crossing from code 111 to 112, gives no token at any corner or in 10 mismatch samples at tt.
    * - R6
      - tt, input held 50 uV from a trip: a plain output inverter on the
        slow second-stage output conducts tens of microamperes.
@@ -79,7 +81,7 @@ command), and a finding whose test does not exist yet says so.
      - Current-starved output inverters with weak positive feedback in both
        comparators and in the holdoff timer.
      - The offset bench's ``i_vdda_ua`` with each input 50 uV from its
-       measured trip, and the sine bench's ``p_analog_uw``. ``i_vdda_ua`` is 10.97 uA at tt with each input 50 uV inside its trip (both comparators and the bias bank), and ``sine.p_analog_uw`` is 22.4 uW at tt against 60 uW (``signoff sim`` of ``offset`` and ``sine`` at tt, first cut).
+       measured trip, and the sine bench's ``p_analog_uw``. ``i_vdda_ua`` is 10.97 uA at tt with each input 50 uV inside its trip (both comparators and the bias bank), from ``signoff sim signoff/bootick.toml offset --corner tt --samples 0``, and ``sine.p_analog_uw`` is 22.4 uW at tt against 60 uW.
    * - R7
      - tt, a 63 LSB test sine puts each peak on a trip with 0.1 to 0.15 mV
        of overdrive, so the model and the transistors can differ by the

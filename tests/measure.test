@@ -186,6 +186,8 @@ test csparams-known-answer {a stimulus file's .csparam values are read as settin
   close $channel
   set settings [measure::read_csparams $path]
   list [dict get $settings window1_begin] [dict get $settings window1_end] [dict size $settings]
+} -cleanup {
+  file delete $path
 } -result {4e-06 1.4e-05 2}
 
 test csparams-garbled {a .csparam that is no number fails} -body {
@@ -194,6 +196,8 @@ test csparams-garbled {a .csparam that is no number fails} -body {
   puts $channel ".csparam window1_begin={tbegin+1u}"
   close $channel
   measure::read_csparams $path
+} -cleanup {
+  file delete $path
 } -returnCodes error -match glob -result {*is not a number}
 
 test hold-windows {tokens are counted inside the hold windows only} -body {

@@ -25,6 +25,8 @@ test stimuli-committed {the committed stimuli are what the generator writes now}
     }
   }
   set differ
+} -cleanup {
+  file delete -force $folder
 } -result {}
 
 test stimuli-level {T(k) is vrefl plus k LSB} -body {
