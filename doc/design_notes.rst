@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each entry is a failure met while building Bootick, with its cause and the
-fix that was made.
+fix that was made. Figures come from single-bench ``signoff sim`` runs of
+the block's own testbench at the corner named, on the version of the block
+that showed the failure. The current figures are in the datasheet.
 
 Comparators and bias
 --------------------
@@ -96,6 +98,12 @@ Always-on leg used the whole budget
 Slow ready edge
    Driven from the slowly falling sense node, ``ready`` took about 20 ns to
    reach 0.5 V. It is now driven through two inverters from ``fired``.
+
+Bench latch flipped on a solver step
+   With a 0.2 ns time step the holdoff bench's nand latch, which stands in
+   for the controller, flipped while ``ready`` was still low, on a
+   non-physical overshoot of ``ready_n``, and the handshake measures failed
+   at ff_hot. The bench caps the step at 0.1 ns and says why.
 
 Logic and co-simulation
 -----------------------
