@@ -1,13 +1,16 @@
-# Bootick: builds the logic for d_cosim, runs the unit tests and signoff.
+# Bootick: builds the logic for d_cosim and the drawn core, runs the unit
+# tests and signoff.
 
 SHELL := /bin/bash
-CONFIG := signoff/bootick.toml
+CONFIGS := signoff/bootick.toml signoff/core.toml
 RTL := rtl/control.sv rtl/lsb_ring.sv rtl/msb_chain.sv rtl/encoder.sv rtl/bootick_logic.sv rtl/bootick_cosim.sv
 COSIM := build/logic/bootick_cosim.so
+LAYOUT := build/layout/comparator_core.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all logic unit stimuli signoff test sim clean
+.PHONY: all logic layout unit stimuli signoff test sim crossings plot-tools clean
 
-all: logic
+all: logic layout
 
 logic: $(COSIM)
 
@@ -15,10 +18,18 @@ logic: $(COSIM)
 # it writes a bare ".so" that is renamed here
 $(COSIM): $(RTL)
 	rm -rf build/logic && mkdir -p build/logic
-	cd build/logic && ngspice vlnggen -- --timing --top-module bootick_cosim $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 \
+	cd build/logic && ngspice vlnggen -- --top-module bootick_cosim $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 \
 	  || { tail -n 30 vlnggen.log; exit 1; }
 	test -f build/logic/.so || { tail -n 30 build/logic/vlnggen.log; exit 1; }
 	mv build/logic/.so $(COSIM)
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/comparator_core.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator_core.tcl > build/layout/magic.log 2>&1 \
+	  || { tail -n 30 build/layout/magic.log; exit 1; }
+	test -f $(LAYOUT) || { tail -n 30 build/layout/magic.log; exit 1; }
 
 unit:
 	tclsh tests/all.tcl
@@ -26,19 +37,26 @@ unit:
 stimuli:
 	tclsh scripts/stimuli.tcl
 
-signoff: logic
-	signoff run $(CONFIG)
+signoff: logic layout
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# the unit tests run last so that their count line closes the output
-test: logic
+# both configurations run whole even when the first fails, and the unit
+# tests run last so that their count line closes the output
+test: logic layout
 	@status=0; \
-	signoff run $(CONFIG) || status=$$?; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	tclsh tests/all.tcl || status=1; \
 	exit $$status
 
-sim: logic
-	signoff sim $(CONFIG) sine --corner tt
+plot-tools:
+	@command -v gnuplot >/dev/null 2>&1 || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y gnuplot-nox; }
+
+crossings: logic
+	tclsh scripts/crossings.tcl doc/crossings.rst
+
+sim: logic layout plot-tools
+	signoff sim signoff/bootick.toml sine --corner tt
 	tclsh scripts/plot_sine.tcl build/signoff/bootick.sim.sine/spec/sine/tt doc/sine_tt.png
 
 clean:

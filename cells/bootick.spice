@@ -2,13 +2,10 @@
 + code6 code5 code4 code3 code2 code1 code0 vdda vssa vddd vssd
 
 * analog
-xbias ibias vbp vcas itail_upper itail_lower vdda vssa bias
-* the comparators' vbn is the reference diode's gate, the ibias net
-xupper vin vtop start inc itail_upper vcas vbp ibias vdda vssa comparator_upper
-xlower vin vbot start dec itail_lower vcas vbp ibias vdda vssa comparator_lower
-xdac vrefh vrefl vtop vbot msb0 msb1 msb2 msb3 msb4 msb5 msb6 msb7
+xcore vin vtop vguard start inc dec ibias vbp_holdoff vdda vssa comparator_core
+xdac vrefh vrefl vtop vbot vguard msb0 msb1 msb2 msb3 msb4 msb5 msb6 msb7
 + lsb0 lsb1 lsb2 lsb3 lsb4 lsb5 lsb6 lsb7 lsb8 lsb9 lsb10 lsb11 lsb12 lsb13 lsb14 lsb15 vssa dac
-xholdoff start vbp ready vdda vssa holdoff
+xholdoff start vbp_holdoff ready vdda vssa holdoff
 
 * logic inputs
 xin_inc inc vssd vssd vddd vddd inc_cell sky130_fd_sc_hd__buf_1
@@ -27,17 +24,17 @@ alogic [reset_d ready_d ack_d dec_d inc_d]
 + lsb_d15 lsb_d14 lsb_d13 lsb_d12 lsb_d11 lsb_d10 lsb_d9 lsb_d8
 + lsb_d7 lsb_d6 lsb_d5 lsb_d4 lsb_d3 lsb_d2 lsb_d1 lsb_d0
 + msb_d7 msb_d6 msb_d5 msb_d4 msb_d3 msb_d2 msb_d1 msb_d0
-+ start_d direction_d change_d] bootick_logic
++ start_d direction_d shift_d] bootick_logic
 aout [code_d6 code_d5 code_d4 code_d3 code_d2 code_d1 code_d0
 + lsb_d15 lsb_d14 lsb_d13 lsb_d12 lsb_d11 lsb_d10 lsb_d9 lsb_d8
 + lsb_d7 lsb_d6 lsb_d5 lsb_d4 lsb_d3 lsb_d2 lsb_d1 lsb_d0
 + msb_d7 msb_d6 msb_d5 msb_d4 msb_d3 msb_d2 msb_d1 msb_d0
-+ start_d direction_d change_d]
++ start_d direction_d shift_d]
 + [code_l6 code_l5 code_l4 code_l3 code_l2 code_l1 code_l0
 + lsb_l15 lsb_l14 lsb_l13 lsb_l12 lsb_l11 lsb_l10 lsb_l9 lsb_l8
 + lsb_l7 lsb_l6 lsb_l5 lsb_l4 lsb_l3 lsb_l2 lsb_l1 lsb_l0
 + msb_l7 msb_l6 msb_l5 msb_l4 msb_l3 msb_l2 msb_l1 msb_l0
-+ start_l direction_l change_l] logic_out
++ start_l direction_l shift_l] logic_out
 
 * logic output resistance, about a kit gate's; an ideal bridge straight onto
 * a gate stopped the transient with "timestep too small"
@@ -66,7 +63,7 @@ rgate_lsb13 lsb_l13 lsb_g13 1k
 rgate_lsb14 lsb_l14 lsb_g14 1k
 rgate_lsb15 lsb_l15 lsb_g15 1k
 rgate_start start_l start_g 1k
-rgate_change change_l change_g 1k
+rgate_shift shift_l shift_g 1k
 rgate_direction direction_l direction_g 1k
 rgate_code6 code_l6 code_g6 1k
 rgate_code5 code_l5 code_g5 1k
@@ -103,8 +100,23 @@ xdrive_lsb14 lsb_g14 vssd vssd vddd vddd lsb14 sky130_fd_sc_hd__buf_2
 xdrive_lsb15 lsb_g15 vssd vssd vddd vddd lsb15 sky130_fd_sc_hd__buf_2
 xdrive_start start_g vssd vssd vddd vddd start sky130_fd_sc_hd__buf_2
 
+* token delay
+* change follows shift through ten delay cells, about 2.7 ns at ff_hot and
+* longer than the registers, the encoder and the code buffers at every
+* corner, so code and direction are valid at the ports before change rises
+xdelay_change0 shift_g vssd vssd vddd vddd shift_late0 sky130_fd_sc_hd__dlygate4sd3_1
+xdelay_change1 shift_late0 vssd vssd vddd vddd shift_late1 sky130_fd_sc_hd__dlygate4sd3_1
+xdelay_change2 shift_late1 vssd vssd vddd vddd shift_late2 sky130_fd_sc_hd__dlygate4sd3_1
+xdelay_change3 shift_late2 vssd vssd vddd vddd shift_late3 sky130_fd_sc_hd__dlygate4sd3_1
+xdelay_change4 shift_late3 vssd vssd vddd vddd shift_late4 sky130_fd_sc_hd__dlygate4sd3_1
+xdelay_change5 shift_late4 vssd vssd vddd vddd shift_late5 sky130_fd_sc_hd__dlygate4sd3_1
+xdelay_change6 shift_late5 vssd vssd vddd vddd shift_late6 sky130_fd_sc_hd__dlygate4sd3_1
+xdelay_change7 shift_late6 vssd vssd vddd vddd shift_late7 sky130_fd_sc_hd__dlygate4sd3_1
+xdelay_change8 shift_late7 vssd vssd vddd vddd shift_late8 sky130_fd_sc_hd__dlygate4sd3_1
+xdelay_change9 shift_late8 vssd vssd vddd vddd shift_late9 sky130_fd_sc_hd__dlygate4sd3_1
+
 * token and code outputs
-xout_change change_g vssd vssd vddd vddd change sky130_fd_sc_hd__buf_2
+xout_change shift_late9 vssd vssd vddd vddd change sky130_fd_sc_hd__buf_2
 xout_direction direction_g vssd vssd vddd vddd direction sky130_fd_sc_hd__buf_2
 xout_code6 code_g6 vssd vssd vddd vddd code6 sky130_fd_sc_hd__buf_1
 xout_code5 code_g5 vssd vssd vddd vddd code5 sky130_fd_sc_hd__buf_1

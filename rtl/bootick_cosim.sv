@@ -8,7 +8,7 @@ module bootick_cosim (
   output logic [6:0]  code
 );
 
-  logic        change;
+  logic        shift;
   logic        direction;
   logic        start;
   logic [7:0]  msb_select;
@@ -17,17 +17,12 @@ module bootick_cosim (
   bootick_logic logic_core (
     .rst_n(inputs[4]), .ready(inputs[3]), .ack(inputs[2]),
     .dec(inputs[1]), .inc(inputs[0]),
-    .change, .direction, .start, .msb_select, .lsb_select, .code
+    .shift, .direction, .start, .msb_select, .lsb_select, .code
   );
 
-  // the zero-delay RTL moves direction and change in the same instant; the
-  // gates of the fire path put about 1 ns between them in silicon, and the
-  // token's receiver needs that order, so change is issued 1 ns late here
-  logic change_late;
-
-  always @(change)
-    change_late <= #1 change;
-
-  assign controls = {lsb_select, msb_select, start, direction, change_late};
+  // no delay may stand inside the co-simulated model: d_cosim cannot take
+  // back an event when ngspice rejects a step, so a delayed output can be
+  // lost; the token's delay is kit delay cells in the netlist
+  assign controls = {lsb_select, msb_select, start, direction, shift};
 
 endmodule

@@ -6,7 +6,7 @@ module bootick_logic (
   input  logic        dec,
   input  logic        ack,
   input  logic        ready,
-  output logic        change,
+  output logic        shift,
   output logic        direction,
   output logic        start,
   output logic [7:0]  msb_select,
@@ -22,15 +22,15 @@ module bootick_logic (
 
   control control (
     .rst_n, .inc, .dec, .ack, .ready, .at_top, .at_bottom,
-    .change, .direction, .start
+    .shift, .direction, .start
   );
 
   lsb_ring lsb_ring (
-    .rst_n, .strobe(change), .up(direction), .select(lsb_select)
+    .rst_n, .strobe(shift), .up(direction), .select(lsb_select)
   );
 
   msb_chain msb_chain (
-    .rst_n, .strobe(change), .up(direction),
+    .rst_n, .strobe(shift), .up(direction),
     .lsb_top(lsb_select[15]), .lsb_bottom(lsb_select[0]),
     .select(msb_select)
   );

@@ -8,17 +8,16 @@ module control (
   input  logic ready,
   input  logic at_top,
   input  logic at_bottom,
-  output logic change,
+  output logic shift,
   output logic direction,
   output logic start
 );
 
   logic armed;
   logic fire;
-  logic clear_change;
-  logic clear_start;
+  logic clear_shift;
 
-  assign armed = rst_n & ~start & ~ready & ~change & ~ack;
+  assign armed = rst_n & ~start & ~ready & ~shift & ~ack;
 
   // direction is transparent to inc while armed, so it is settled before
   // fire can rise, and it holds from the token until the next re-arm
@@ -29,26 +28,27 @@ module control (
       direction = inc;
 
   // fire waits for direction to agree with the request, which orders
-  // direction ahead of change without a delay line
+  // direction ahead of shift without a delay line
   assign fire = armed & ((inc & ~dec & direction & ~at_top) |
                          (dec & ~inc & ~direction & ~at_bottom));
 
-  // token strobe
-  assign clear_change = ~rst_n | ack;
+  // token strobe; the port's change is shift behind kit delay cells
+  assign clear_shift = ~rst_n | ack;
 
-  always_ff @(posedge fire or posedge clear_change)
-    if (clear_change)
-      change <= 1'b0;
+  always_ff @(posedge fire or posedge clear_shift)
+    if (clear_shift)
+      shift <= 1'b0;
     else
-      change <= 1'b1;
+      shift <= 1'b1;
 
   // holdoff handshake
-  assign clear_start = ~rst_n | (ready & ~change & ~ack);
-
-  always_ff @(posedge change or posedge clear_start)
-    if (clear_start)
-      start <= 1'b0;
-    else
-      start <= 1'b1;
+  // reset and an open token hold start, so the timer runs and the
+  // comparators stay equalized; start falls only once ready is up and the
+  // acknowledge is low, and the controller re-arms after ready falls
+  always_latch
+    if (!rst_n || shift)
+      start = 1'b1;
+    else if (ready && !ack)
+      start = 1'b0;
 
 endmodule

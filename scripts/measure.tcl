@@ -341,6 +341,152 @@ proc measure::delays {waves tokens vrefl code} {
   return $result
 }
 
+# the code outputs as integers, from the bit columns code6 .. code0
+proc measure::codes {waves threshold} {
+  set bits {}
+  for {set bit 6} {$bit >= 0} {incr bit -1} {
+    lappend bits [column $waves code$bit]
+  }
+  set result {}
+  set count [llength [column $waves time]]
+  for {set index 0} {$index < $count} {incr index} {
+    set value 0
+    foreach bit $bits {
+      set value [expr {2 * $value + ([lindex $bit $index] > $threshold)}]
+    }
+    lappend result $value
+  }
+  return $result
+}
+
+# a lost edge between the co-simulated logic and its pins leaves a mark that
+# no working loop makes: change held high against a high acknowledge, change
+# high with no acknowledge at all, a code step with no token or a token with
+# no code step, or a crossing owed for longer than many token cycles
+proc measure::check_events {waves tokens vrefl begin end threshold} {
+  variable lsb
+  set overlap_limit 30e-9
+  set change_limit 300e-9
+  set guard 30e-9
+  set stall_limit 3e-6
+  set times [column $waves time]
+  set change [column $waves change]
+  set ack [column $waves ack]
+  set reset [column $waves rst_n]
+  set input [column $waves vsrc]
+  set codes [codes $waves $threshold]
+
+  set both_since ""
+  set change_since ""
+  foreach t $times c $change a $ack {
+    if {$c > $threshold && $a > $threshold} {
+      if {$both_since eq ""} {
+        set both_since $t
+      } elseif {$t - $both_since > $overlap_limit} {
+        fail [format "lost logic event: change and ack both high for over %.0f ns from %.4g s" [expr {$overlap_limit * 1e9}] $both_since]
+      }
+    } else {
+      set both_since ""
+    }
+    if {$c > $threshold} {
+      if {$change_since eq ""} {
+        set change_since $t
+      } elseif {$t - $change_since > $change_limit} {
+        fail [format "lost logic event: change high for over %.0f ns from %.4g s" [expr {$change_limit * 1e9}] $change_since]
+      }
+    } else {
+      set change_since ""
+    }
+  }
+
+  set token_times {}
+  set steps [dict create]
+  foreach token $tokens {
+    lappend token_times [lindex $token 0]
+  }
+  set expected ""
+  set next 0
+  set token_count [llength $tokens]
+  set quiet_since ""
+  set reset_until -Inf
+  foreach t $times code $codes r $reset v $input {
+    if {$t < $begin || $t > $end} continue
+    if {$r < $threshold} {
+      set expected ""
+      set reset_until [expr {$t + $guard}]
+      set quiet_since ""
+      continue
+    }
+    if {$t < $reset_until} continue
+    if {$expected eq ""} {
+      while {$next < $token_count && [lindex $tokens $next 0] + $guard < $t} {
+        incr next
+      }
+      if {$next < $token_count && [lindex $tokens $next 0] - $guard <= $t} continue
+      set expected $code
+      set quiet_since $t
+    }
+    while {$next < $token_count && [lindex $tokens $next 0] - $guard <= $t} {
+      incr expected [lindex $tokens $next 1]
+      incr next
+      set quiet_since $t
+    }
+    set near [expr {$next < $token_count && [lindex $tokens $next 0] - $guard <= $t}]
+    if {$next > 0 && $t - [lindex $tokens [expr {$next - 1}] 0] < $guard} {
+      set near 1
+    }
+    if {!$near && $code != $expected} {
+      fail [format "lost logic event: code %d at %.4g s where the tokens give %d" $code $t $expected]
+    }
+    set owed [expr {($expected < 127 && $v > [level [expr {$expected + 1}] $vrefl] + 0.5 * $lsb) ||
+                    ($expected > 0 && $v < [level [expr {$expected - 1}] $vrefl] - 0.5 * $lsb)}]
+    if {!$owed} {
+      set quiet_since $t
+    } elseif {$t - $quiet_since > $stall_limit} {
+      fail [format "lost logic event: a crossing owed since %.4g s and no token at code %d" $quiet_since $expected]
+    }
+  }
+}
+
+# least time from the last code bit settling to change rising, over the
+# tokens in [begin, end]
+proc measure::code_setup {waves tokens threshold begin end} {
+  set times [column $waves time]
+  set edges {}
+  for {set bit 0} {$bit < 7} {incr bit} {
+    set values [column $waves code$bit]
+    set edges [concat $edges [crossings $times $values $threshold 1] [crossings $times $values $threshold -1]]
+  }
+  set edges [lsort -real $edges]
+  set least ""
+  set previous -Inf
+  foreach token $tokens {
+    set t [lindex $token 0]
+    if {$t < $begin || $t > $end} {
+      set previous $t
+      continue
+    }
+    set last ""
+    foreach edge $edges {
+      if {$edge > $previous && $edge <= $t} {
+        set last $edge
+      }
+    }
+    if {$last eq ""} {
+      fail [format "token at %.4g s has no code edge before it" $t]
+    }
+    set margin [expr {$t - $last}]
+    if {$least eq "" || $margin < $least} {
+      set least $margin
+    }
+    set previous $t
+  }
+  if {$least eq ""} {
+    fail "no token between $begin and $end"
+  }
+  return $least
+}
+
 # tokens inside the windows window1_begin/_end, window2_begin/_end, ...
 proc measure::window_tokens {settings tokens} {
   set count 0
@@ -365,6 +511,10 @@ proc measure::main {bench folder {stimulus ""}} {
   set begin [setting $settings begin]
   set end [setting $settings end]
   set tokens [tokens $waves $threshold]
+  if {$bench ni {hold sine ramp step span delay}} {
+    fail "unknown bench '$bench' (hold, sine, ramp, step, span or delay)"
+  }
+  check_events $waves $tokens $vrefl $begin $end $threshold
   switch -- $bench {
     hold {
       lassign [window_tokens $settings $tokens] count windows
@@ -385,6 +535,9 @@ proc measure::main {bench folder {stimulus ""}} {
       lassign [window_tokens $settings $tokens] count windows
       if {$windows > 0} {
         report window_tokens $count %d
+      }
+      if {$bench eq "step"} {
+        report code_setup_ns [expr {[code_setup $waves $tokens $threshold $begin $end] * 1e9}]
       }
     }
     delay {

@@ -64,9 +64,11 @@ proc stimuli::csparam {name value} {
   return [format ".csparam %s=%.9g\n" $name $value]
 }
 
-# nine DC levels, each held 10 us after 2 us plus 0.6 us a token of settling;
-# rst_n returns the loop to code 64 before the walk to the bottom rail, and
-# the last level is a move inside the window, which must give no token
+# nine DC levels, each held 10 us after 1.5 us plus 0.6 us a token of
+# settling, on the shortest walk that reaches both rails: a large step up
+# landing 1 mV past the crossing from code 111 to 112, the top rail, rst_n
+# back to code 64 and a large step down to the bottom rail, then small moves
+# about the segment boundary at code 16, two of them inside the window
 proc stimuli::hold {} {
   set levels [list \
     [list [level 64 0.5] 0 no] \
@@ -74,10 +76,10 @@ proc stimuli::hold {} {
     [list 0.61 15 no] \
     [list 0.19 64 yes] \
     [list [level 16 0.5] 16 no] \
-    [list [level 8 0.5] 8 no] \
-    [list [level 19 0.5] 11 no] \
-    [list [level 32 0.5] 13 no] \
-    [list [level 31 0.5] 0 no]]
+    [list [level 15 0.5] 0 no] \
+    [list [level 14 0.5] 1 no] \
+    [list [level 17 0.5] 2 no] \
+    [list [level 16 0.5] 0 no]]
   set text [header hold]
   set t 3e-6
   set points [list [list 0 [lindex $levels 0 0]]]
@@ -93,7 +95,7 @@ proc stimuli::hold {} {
     if {$reset} {
       set again $t
     }
-    set settled [expr {$t + 2e-6 + 0.6e-6 * $tokens}]
+    set settled [expr {$t + 1.5e-6 + 0.6e-6 * $tokens}]
     set t [expr {$settled + 10e-6}]
     append windows [csparam window${index}_begin $settled]
     append windows [csparam window${index}_end $t]

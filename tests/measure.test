@@ -222,6 +222,116 @@ test delay-cut-at-input-move {a kick of the tap after the input moves again is n
   approx $delay 53.75e-9 0.01e-9
 } -result 1
 
+# lost logic events
+
+# rows of {time vsrc change ack rst_n code}; vbot follows the code, direction is up
+proc event_table {rows} {
+  set table [list {time vsrc vbot change direction ack rst_n code6 code5 code4 code3 code2 code1 code0}]
+  foreach row $rows {
+    lassign $row t vsrc change ack reset code
+    set line [list $t $vsrc [expr {0.2 + $code * 0.003125}] $change 1.8 $ack $reset]
+    for {set bit 6} {$bit >= 0} {incr bit -1} {
+      lappend line [expr {(($code >> $bit) & 1) ? 1.8 : 0.0}]
+    }
+    lappend table $line
+  }
+  return [table $table]
+}
+
+proc check_events {rows} {
+  set waves [event_table $rows]
+  measure::check_events $waves [measure::tokens $waves 0.9] 0.2 0 10e-6 0.9
+}
+
+set clean_token {
+  {0 0.4016 0 0 1.8 64} {1e-6 0.4016 0 0 1.8 64} {1.5e-6 0.4055 0 0 1.8 64}
+  {1.6e-6 0.4055 0 0 1.8 64} {1.601e-6 0.4055 0 0 1.8 65} {1.603e-6 0.4055 1.8 0 1.8 65}
+  {1.613e-6 0.4055 1.8 1.8 1.8 65} {1.618e-6 0.4055 0 1.8 1.8 65} {1.63e-6 0.4055 0 0 1.8 65}
+  {10e-6 0.4055 0 0 1.8 65}
+}
+
+test events-clean {a token with its code step and acknowledge passes} -body {
+  check_events $clean_token
+} -result {}
+
+test events-change-against-ack {change held high against a high acknowledge fails} -body {
+  check_events {
+    {0 0.4016 0 0 1.8 64} {1.6e-6 0.4055 0 0 1.8 64} {1.601e-6 0.4055 0 0 1.8 65}
+    {1.603e-6 0.4055 1.8 0 1.8 65} {1.613e-6 0.4055 1.8 1.8 1.8 65} {1.7e-6 0.4055 1.8 1.8 1.8 65}
+    {1.71e-6 0.4055 0 0 1.8 65} {10e-6 0.4055 0 0 1.8 65}
+  }
+} -returnCodes error -match glob -result {lost logic event: change and ack both high*}
+
+test events-change-stuck {change high with no acknowledge fails} -body {
+  check_events {
+    {0 0.4016 0 0 1.8 64} {1.6e-6 0.4055 0 0 1.8 64} {1.601e-6 0.4055 0 0 1.8 65}
+    {1.603e-6 0.4055 1.8 0 1.8 65} {2e-6 0.4055 1.8 0 1.8 65} {2.01e-6 0.4055 0 0 1.8 65}
+    {10e-6 0.4055 0 0 1.8 65}
+  }
+} -returnCodes error -match glob -result {lost logic event: change high for over 300 ns*}
+
+test events-code-without-token {a code step with no change pulse fails} -body {
+  check_events {
+    {0 0.4016 0 0 1.8 64} {1.6e-6 0.4055 0 0 1.8 64} {1.601e-6 0.4055 0 0 1.8 65}
+    {10e-6 0.4055 0 0 1.8 65}
+  }
+} -returnCodes error -match glob -result {lost logic event: code 65 at * where the tokens give 64}
+
+test events-token-without-code {a change pulse with no code step fails} -body {
+  check_events {
+    {0 0.4016 0 0 1.8 64} {1.6e-6 0.4016 0 0 1.8 64} {1.603e-6 0.4016 1.8 0 1.8 64}
+    {1.613e-6 0.4016 1.8 1.8 1.8 64} {1.618e-6 0.4016 0 1.8 1.8 64} {1.63e-6 0.4016 0 0 1.8 64}
+    {10e-6 0.4016 0 0 1.8 64}
+  }
+} -returnCodes error -match glob -result {lost logic event: code 64 at * where the tokens give 65}
+
+test events-stall {a crossing owed for 3 us with no token fails} -body {
+  check_events {
+    {0 0.4016 0 0 1.8 64} {1.5e-6 0.4016 0 0 1.8 64} {1.501e-6 0.4080 0 0 1.8 64}
+    {10e-6 0.4080 0 0 1.8 64}
+  }
+} -returnCodes error -match glob -result {lost logic event: a crossing owed since 1.5e-06 s and no token at code 64}
+
+test events-reset {rst_n may move the code with no token} -body {
+  check_events {
+    {0 0.3016 0 0 1.8 32} {1e-6 0.3016 0 0 1.8 32} {1.001e-6 0.3016 0 0 0 32}
+    {1.01e-6 0.3016 0 0 0 64} {2e-6 0.3016 0 0 0 64} {2.001e-6 0.3016 0 0 1.8 64}
+    {2.05e-6 0.4016 0 0 1.8 64} {10e-6 0.4016 0 0 1.8 64}
+  }
+} -result {}
+
+# code valid before change
+
+proc setup_table {first second} {
+  event_table [list \
+    {0 0.4016 0 0 1.8 64} \
+    [list [expr {1e-6 - $first}] 0.4055 0 0 1.8 64] [list [expr {1e-6 - $first + 1e-12}] 0.4055 0 0 1.8 65] \
+    {0.999999e-6 0.4055 0 0 1.8 65} {1.0e-6 0.4055 1.8 0 1.8 65} {1.02e-6 0.4055 1.8 1.8 1.8 65} \
+    {1.03e-6 0.4055 0 0 1.8 65} \
+    [list [expr {2e-6 - $second}] 0.4085 0 0 1.8 65] [list [expr {2e-6 - $second + 1e-12}] 0.4085 0 0 1.8 66] \
+    {1.999999e-6 0.4085 0 0 1.8 66} {2.0e-6 0.4085 1.8 0 1.8 66} {2.02e-6 0.4085 1.8 1.8 1.8 66} \
+    {2.03e-6 0.4085 0 0 1.8 66} {3e-6 0.4085 0 0 1.8 66}]
+}
+
+test code-setup-least-first {the shorter code-to-change time is found when it comes first} -body {
+  set waves [setup_table 3e-9 5e-9]
+  approx [measure::code_setup $waves [measure::tokens $waves 0.9] 0.9 0 3e-6] 3e-9 0.01e-9
+} -result 1
+
+test code-setup-least-last {the shorter code-to-change time is found when it comes last} -body {
+  set waves [setup_table 5e-9 3e-9]
+  approx [measure::code_setup $waves [measure::tokens $waves 0.9] 0.9 0 3e-6] 3e-9 0.01e-9
+} -result 1
+
+test code-setup-late-code {a code that changes after change rises fails} -body {
+  set waves [event_table {
+    {0 0.4016 0 0 1.8 64} {0.999999e-6 0.4055 0 0 1.8 64} {1.0e-6 0.4055 1.8 0 1.8 64}
+    {1.01e-6 0.4055 1.8 0 1.8 64} {1.02e-6 0.4055 1.8 1.8 1.8 65} {1.03e-6 0.4055 0 0 1.8 65}
+    {3e-6 0.4055 0 0 1.8 65}
+  }]
+  measure::code_setup $waves [measure::tokens $waves 0.9] 0.9 0 3e-6
+} -returnCodes error -match glob -result {token at * has no code edge before it}
+
 # bad input
 
 test input-missing {a missing wave file fails} -body {

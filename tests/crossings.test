@@ -1,0 +1,33 @@
+package require tcltest
+namespace import ::tcltest::*
+
+source [file join [file dirname [info script]] .. scripts crossings.tcl]
+
+set cases [file join [file dirname [info script]] cases]
+
+test rows-known-answer {rows with samples or stretch are left out, min and max are read} -body {
+  set rows [crossings::read_rows [list [file join $cases crossings_rows.toml]]]
+  list [dict keys $rows] [dict get $rows comparator.decision_ns] [dict get $rows holdoff.holdoff_ns]
+} -result {{comparator.decision_ns holdoff.holdoff_ns} {{} 60} {250 400}}
+
+test rows-missing {a missing configuration fails} -body {
+  crossings::read_rows [list [file join $cases no_such.toml]]
+} -returnCodes error -match glob -result {cannot read*}
+
+test figures-known-answer {the bench's line at its corner is read, others are not} -body {
+  set output "holdoff tt: holdoff_ns=301.2, ready_low_ns=3\nholdoff ss_res_low: holdoff_ns=355.5, ready_low_ns=4\nNot a sign-off."
+  crossings::parse_figures $output holdoff ss_res_low
+} -result {holdoff_ns 355.5 ready_low_ns 4}
+
+test judge-range {a value below min or above max is missed, inside is met} -body {
+  set rows [dict create holdoff.holdoff_ns {250 400} comparator.decision_ns {{} 60}]
+  list [crossings::judge $rows holdoff holdoff_ns 249] [crossings::judge $rows holdoff holdoff_ns 401] \
+    [crossings::judge $rows holdoff holdoff_ns 300] [crossings::judge $rows comparator decision_ns 61] \
+    [crossings::judge $rows comparator decision_ns 59] [crossings::judge $rows comparator cin_pf 9]
+} -result {missed missed met missed met {}}
+
+test judge-garbled {a figure that is no number is missed} -body {
+  crossings::judge [dict create holdoff.holdoff_ns {250 400}] holdoff holdoff_ns nan
+} -result missed
+
+cleanupTests
