@@ -1,0 +1,109 @@
+.subckt comparator inp inn start out vbn vbp vcas vdda vssa
+
+* local bias
+xrbn vbn vbn_local vssa sky130_fd_pr__res_high_po_0p35 l=200 $ filtered per comparator, a tail gate shared on ibias resonated near 1 MHz
+xcbn vbn_local vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xrbp vbp vbp_local vssa sky130_fd_pr__res_high_po_0p35 l=200
+xcbp vbp_local vdda sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* tail
+xtail0 tail vbn_local vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail1 tail vbn_local vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail2 tail vbn_local vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail3 tail vbn_local vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail4 tail vbn_local vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail5 tail vbn_local vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail6 tail vbn_local vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail7 tail vbn_local vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xctail tail vssa sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ holds the tail through an input step to cut the kick on the other tap
+
+* input pair, common centroid
+xpair_p0 dp inp tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ 648 um2 a side for the offset row
+xpair_n0 dn inn tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xpair_n1 dn inn tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xpair_p1 dp inp tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xpair_p2 dp inp tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xpair_n2 dn inn tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xpair_n3 dn inn tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xpair_p3 dp inp tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xpair_p4 dp inp tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xpair_n4 dn inn tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xpair_n5 dn inn tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xpair_p5 dp inp tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xpair_p6 dp inp tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xpair_n6 dn inn tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xpair_n7 dn inn tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xpair_p7 dp inp tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xpair_dummy0 tail vssa tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ row ends
+xpair_dummy1 tail vssa tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
+
+* native cascodes
+xcas_p o_p vcas dp vssa sky130_fd_pr__nfet_03v3_nvt w=20 l=0.9 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcas_n o_n vcas dn vssa sky130_fd_pr__nfet_03v3_nvt w=20 l=0.9 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* lvt mirror load
+xload_p0 o_p vbp_local vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long to keep their mismatch small against the pair's gm
+xload_p1 o_p vbp_local vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_p2 o_p vbp_local vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_p3 o_p vbp_local vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_p4 o_p vbp_local vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_p5 o_p vbp_local vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_n0 o_n vbp_local vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_n1 o_n vbp_local vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_n2 o_n vbp_local vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_n3 o_n vbp_local vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_n4 o_n vbp_local vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_n5 o_n vbp_local vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* gain resistors and common-mode diode
+xrgain_p o_p cm vssa sky130_fd_pr__res_high_po_0p35 l=250 $ no current at balance, its mismatch adds no offset
+xrgain_n o_n cm vssa sky130_fd_pr__res_high_po_0p35 l=250
+xdiode cm cm vdda vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion keeps the outputs high enough for the stack at 1.62 V
+
+* equalizer
+xstartb_p startb start vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xstartb_n startb start vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xeq o_p startb o_n vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a lone pfet injects alike into both outputs
+
+* second stage
+xtail2_0 tail2 vbn_local vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail2_1 tail2 vbn_local vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail2_2 tail2 vbn_local vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail2_3 tail2 vbn_local vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xin2_p rd o_p tail2 vssa sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xin2_n cs o_n tail2 vssa sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xload2_d rd rd vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xload2_m cs rd vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xclamp cs startb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds cs deasserted while xin2_n keeps its current and tail2 stays put
+
+* starved inverter
+xinv_p x cs vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ weaker than the starve at cs = rd, where a balanced second stage sits
+xinv_n x cs starve vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv_starve starve vbn_local vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* weak positive feedback
+xfb cs x fb vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfb_starve fb vbn_local vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.12 uA and on only once asserted, which moves the release trip alone
+
+* output
+xbuf_p y x vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbuf_n y x vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xout_p out y vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xout_n out y vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* estimated wire loads
+cw_inp inp vssa 15f
+cw_inn inn vssa 15f
+cw_tail tail vssa 8f
+cw_dp dp vssa 4f
+cw_dn dn vssa 4f
+cw_o_p o_p vssa 4f
+cw_o_n o_n vssa 4f
+cw_cm cm vssa 3f
+cw_tail2 tail2 vssa 2f
+cw_rd rd vssa 2f
+cw_cs cs vssa 2f
+cw_x x vssa 2f
+cw_out out vssa 2f
+
+.ends comparator
