@@ -55,6 +55,7 @@ let hyst_upper_uv = (up_assert - up_release) * 1e6
 let hyst_lower_uv = (lo_release - lo_assert) * 1e6
 let trip_upper_mv = (up_assert - vtop_dc) * 1e3
 let trip_lower_mv = (vguard_dc - lo_assert) * 1e3
+let trip_mv = (abs(trip_upper_mv) + abs(trip_lower_mv) + abs(abs(trip_upper_mv) - abs(trip_lower_mv))) / 2
 
 * each input 50 uV inside the window from its own assert trip, reached from the window side;
 * the guard tap moves so that both holds fit one vin, and approaches from below
@@ -70,6 +71,7 @@ set hyst_upper_uv = $&hyst_upper_uv
 set hyst_lower_uv = $&hyst_lower_uv
 set trip_upper_mv = $&trip_upper_mv
 set trip_lower_mv = $&trip_lower_mv
+set trip_mv = $&trip_mv
 set vguard_dc = $&vguard_dc
 alter @vsrc_in[pwl] = [ 0 $&approach 2e-6 $&approach 12e-6 $&hold_in 1 $&hold_in ]
 alter @vsrc_guard[pwl] = [ 0 $&guard_start 2e-6 $&guard_start 12e-6 $&hold_guard 1 $&hold_guard ]
@@ -105,6 +107,7 @@ echo "hyst_upper_uv = $hyst_upper_uv"
 echo "hyst_lower_uv = $hyst_lower_uv"
 echo "trip_upper_mv = $trip_upper_mv"
 echo "trip_lower_mv = $trip_lower_mv"
+echo "trip_mv = $trip_mv"
 echo "noise_uv = $&noise_uv"
 echo "noise_gain_res_uv = $&noise_gain_res_uv"
 echo "first_stage_gain = $gain_dc"
