@@ -7,7 +7,7 @@ bootick comparator decision time, input capacitance and equalize
 
 * supplies, bias from its own bench supply
 vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
+vddd vddd 0 {vdd}
 vbench vbench 0 {vdd}
 ibias vbench ibias 1u
 
@@ -32,8 +32,8 @@ vsrc_guard src_guard 0 pwl(0 {vlow} 12u {vlow} 14u {vhigh-2*lsb} 27u {vhigh-2*ls
 rguard src_guard vguard {rtap}
 
 * power-up pulse, pulse a (input moves 3 lsb up during it), pulse b (input already past)
-vstart_in start_in 0 pwl(0 0 0.3u 0 0.301u {vddd} 0.62u {vddd} 0.621u 0
-+ 30u 0 30.001u {vddd} 30.32u {vddd} 30.321u 0 31u 0 31.001u {vddd} 31.32u {vddd} 31.321u 0)
+vstart_in start_in 0 pwl(0 0 0.3u 0 0.301u {vdd} 0.62u {vdd} 0.621u 0
++ 30u 0 30.001u {vdd} 30.32u {vdd} 30.321u 0 31u 0 31.001u {vdd} 31.32u {vdd} 31.321u 0)
 xstart start_in 0 0 vddd vddd start sky130_fd_sc_hd__buf_2
 
 * circuit, each output into the logic's input buffer and 5 fF of wire

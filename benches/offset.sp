@@ -8,7 +8,7 @@ bootick comparator offset, hysteresis, noise and idle current
 
 * supplies, bias from its own bench supply so it stays out of i(vdda)
 vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
+vddd vddd 0 {vdd}
 vbench vbench 0 {vdd}
 ibias vbench ibias 1u
 
@@ -26,7 +26,7 @@ vsrc_in src_in 0 ac 1 pwl(0 {vtop_dc-span} {t0} {vtop_dc-span} {t0+tramp} {vtop_
 rsrc_in src_in vin 10k noisy=0
 
 * one equalize pulse from a kit buffer, then start held low
-vstart_in start_in 0 pwl(0 0 0.3u 0 0.301u {vddd} 0.62u {vddd} 0.621u 0)
+vstart_in start_in 0 pwl(0 0 0.3u 0 0.301u {vdd} 0.62u {vdd} 0.621u 0)
 xstart start_in 0 0 vddd vddd start sky130_fd_sc_hd__buf_2
 
 * circuit, each output into the logic's input buffer and 5 fF of wire
@@ -99,7 +99,6 @@ let gain_dc = ($split_high - (v(xcore.xupper.o_n) - v(xcore.xupper.o_p))) / 20e-
 set gain_dc = $&gain_dc
 noise v(xcore.xupper.o_n, xcore.xupper.o_p) vsrc_in dec 20 100 1e9 1
 let noise_uv = onoise_total / $gain_dc * 1e6
-let noise_gain_res_uv = sqrt(onoise_total_r.xcore.xupper.xrgain_p.x0.rbody^2 + onoise_total_r.xcore.xupper.xrgain_n.x0.rbody^2) / $gain_dc * 1e6
 
 echo "vos_upper_mv = $vos_upper_mv"
 echo "vos_lower_mv = $vos_lower_mv"
@@ -109,7 +108,6 @@ echo "trip_upper_mv = $trip_upper_mv"
 echo "trip_lower_mv = $trip_lower_mv"
 echo "trip_mv = $trip_mv"
 echo "noise_uv = $&noise_uv"
-echo "noise_gain_res_uv = $&noise_gain_res_uv"
 echo "first_stage_gain = $gain_dc"
 echo "i_vdda_ua = $i_vdda_ua"
 echo "hold_asserted = $hold_asserted"

@@ -2,7 +2,7 @@ bootick comparator re-arm after the equalizer's release
 .include cells/bias.spice
 .include cells/comparator.spice
 .include cells/comparator_core.spice
-.param lsb=3.125m rtap=94k span=1.5m
+.param lsb=3.125m rtap=94k span=3m
 .param vtop_dc={0.4+lsb} vguard_dc={0.4-lsb}
 
 * supplies, bias from its own bench supply
@@ -35,7 +35,7 @@ cw_dec dec 0 5f
 .control
 save v(vin) v(inc) v(dec) v(start) v(vdda) v(xcore.xupper.o_p) v(xcore.xupper.o_n) v(xcore.xlower.o_p) v(xcore.xlower.o_n)
 
-* assert trips from ramps at 0.1 mV/us, and each first stage's gain and output at its trip
+* assert trips from ramps at 0.2 mV/us wide enough for 5 sigma of offset, and each first stage's gain and output at its trip
 tran 50n 62u
 let half = v(vdda)[0] / 2
 let d_upper = v(xcore.xupper.o_p) - v(xcore.xupper.o_n)

@@ -21,10 +21,4 @@ xcvcas vcas vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ both comparators' cascod
 xcvbp vbp vdda sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcvbh vbp_holdoff vdda sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* estimated wire loads
-cw_ibias ibias vssa 10f
-cw_vbp vbp vssa 10f
-cw_vcas vcas vssa 10f
-cw_vbh vbp_holdoff vssa 10f
-
 .ends bias

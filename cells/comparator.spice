@@ -70,10 +70,10 @@ xtail2_0 tail2 vbn_local vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.
 xtail2_1 tail2 vbn_local vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtail2_2 tail2 vbn_local vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtail2_3 tail2 vbn_local vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xin2_p rd o_p tail2 vssa sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xin2_n cs o_n tail2 vssa sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xload2_d rd rd vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload2_m cs rd vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin2_p rd o_p tail2 vssa sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gate load on the first-stage output, smallest area the offset row allows
+xin2_n cs o_n tail2 vssa sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xload2_d rd rd vdda vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xload2_m cs rd vdda vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xclamp cs startb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds cs deasserted while xin2_n keeps its current and tail2 stays put
 
 * starved inverter
@@ -90,20 +90,5 @@ xbuf_p y x vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xbuf_n y x vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xout_p out y vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xout_n out y vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* estimated wire loads
-cw_inp inp vssa 15f
-cw_inn inn vssa 15f
-cw_tail tail vssa 8f
-cw_dp dp vssa 4f
-cw_dn dn vssa 4f
-cw_o_p o_p vssa 4f
-cw_o_n o_n vssa 4f
-cw_cm cm vssa 3f
-cw_tail2 tail2 vssa 2f
-cw_rd rd vssa 2f
-cw_cs cs vssa 2f
-cw_x x vssa 2f
-cw_out out vssa 2f
 
 .ends comparator
