@@ -8,7 +8,7 @@ COSIM := build/logic/bootick_cosim.so
 LAYOUT := build/layout/comparator_core.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all logic layout unit stimuli signoff test sim crossings plot-tools clean
+.PHONY: all logic layout layout-plot unit stimuli signoff test sim crossings plot-tools clean
 
 all: logic layout
 
@@ -31,6 +31,12 @@ $(LAYOUT): layout/comparator_core.tcl
 	  || { tail -n 30 build/layout/magic.log; exit 1; }
 	@# magic exits 0 after a script error, so the GDS itself is the proof of a build
 	test -f $(LAYOUT) || { tail -n 30 build/layout/magic.log; exit 1; }
+
+# the layout picture in the datasheet, drawn by KLayout from the built GDS
+layout-plot: $(LAYOUT)
+	$(PYTHON_EXE) -c 'import os, sys, klayout.lay as lay; v = lay.LayoutView(); v.set_config("text-visible", "false"); \
+	  v.load_layout(sys.argv[1], True); v.load_layer_props(os.environ["PDK_ROOT"] + "/sky130A/libs.tech/klayout/tech/sky130A.lyp"); \
+	  v.max_hier(); v.zoom_fit(); v.save_image(sys.argv[2], 1200, 300)' $(LAYOUT) doc/comparator_core.png
 
 unit:
 	tclsh tests/all.tcl

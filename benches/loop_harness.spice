@@ -4,10 +4,13 @@
 
 .param lsb=3.125m vrefl_level=0.2 vrefh_level=0.6
 .param tack_fast=1n tack_slow=50n
-* input noise: 100 uV rms, the comparator's input noise estimated by the
-* offset bench at tt (noise_uv = 98, from .noise), held for 100 ns a sample,
-* about the first stage's bandwidth
-.param noise_rms=100u noise_step=100n
+* input noise: the comparators' input noise estimated from .noise by the
+* offset bench on the schematic core with the second stage at w=6 l=1
+* (signoff sim signoff/bootick.toml offset, noise_uv = 98 at tt, 70 at
+* ss_cold, 117 at ss_hot and 137 at ff_hot), rounded up and chosen by the
+* corner's temperature and supply, held for 100 ns a sample, about the first
+* stage's bandwidth
+.param noise_step=100n
 
 .csparam vrefl={vrefl_level}
 .csparam vddd_level={vddd}
@@ -27,7 +30,8 @@ rbias_out vdda ibias 100meg
 * sensor through 10 kOhm
 * seeded gaussian samples; they start 7.3 ns late because a noise breakpoint
 * that falls on a stimulus breakpoint stops the transient with "timestep too small"
-vnoise signal noisy trrandom(2 {noise_step} 7.3n {noise_rms} 0)
+vnoise_unit noise_unit 0 trrandom(2 {noise_step} 7.3n 1 0)
+bnoise signal noisy v = v(noise_unit) * (temper < 0 ? 70u : (temper > 50 ? ({vdd} > 1.9 ? 140u : 120u) : 100u))
 rsource noisy vin 10k
 
 * acknowledge responder, four-phase, 1 ns or 50 ns as ack_select_unit says

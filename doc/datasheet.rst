@@ -2,16 +2,19 @@ Bootick datasheet
 =================
 
 Bootick is a clockless, event-driven 7-bit delta-modulation ADC for SKY130.
-Two continuous-time comparators compare the input with two taps of an
-unbuffered segmented resistor string, one LSB apart, with a one-LSB guard on
-the lower comparator. An asynchronous controller issues one
+Two identical continuous-time comparators compare the input with two taps of
+an unbuffered segmented resistor string: the upper one with the tap one LSB
+above the DAC level, the lower one with the tap one LSB below it, which is
+the one-LSB guard. An asynchronous controller issues one
 change-and-direction token at each level crossing and moves the string one
 LSB. With the input still, no token is issued and only bias current flows.
 
-This is a first cut. Every figure below comes from the schematic (hand-written
-SPICE with junction areas and estimated wire loads, the logic as RTL in
-d_cosim). Nothing is drawn yet, so no figure comes from an extracted layout,
-and the real-number model does not exist yet.
+This is the second cut. The comparator core (both comparators and their
+bias bank) is drawn in Magic and every figure of a bench that contains it
+comes from its extracted netlist (capacitance only). The string, the holdoff
+timer and the kit buffers are hand-written SPICE with junction areas and
+estimated wire loads, and the logic runs as RTL in d_cosim. The real-number
+model does not exist yet, so no figure comes from a model.
 
 Pins
 ----
@@ -37,14 +40,16 @@ Pins
    * - ``rst_n``
      - input
      - Asynchronous reset, active low: code 64, ``change``, ``direction``
-       and the controller cleared
+       and the controller cleared, ``start`` held high
    * - ``change``, ``direction``
      - output
-     - The token: ``direction`` (1 is up) is valid before ``change`` rises
-       and is held until ``ack``
+     - The token, four-phase with ``ack``: ``direction`` (1 is up) and
+       ``code`` are valid before ``change`` rises, and ``change`` falls
+       after ``ack`` rises
    * - ``code6`` to ``code0``
      - output
-     - DAC state, binary; vbot = vrefl + code x 3.125 mV
+     - DAC state after the token, binary, vbot = vrefl + code x 3.125 mV;
+       valid before ``change`` rises and held until the next token
    * - ``vdda``, ``vssa``
      - supply
      - Analog supply, 1.62 to 1.98 V
@@ -85,9 +90,27 @@ Operating conditions
      - low
 
 The input comes from a 10 kOhm source in every testbench, with seeded
-gaussian noise of 100 uV rms held for 100 ns a sample (an estimate of the
-comparators' input noise from ``.noise``, see below). The acknowledge is
+gaussian noise held for 100 ns a sample. Its rms is the comparators' input
+noise estimated from ``.noise`` at the corner, rounded up: 100 uV at tt,
+70 uV at ss_cold, 120 uV at ss_hot and 140 uV at ff_hot. The acknowledge is
 returned after 1 ns, and after 50 ns where a bench says so.
+
+Token protocol
+--------------
+
+In state k the string drives vbot = T(k), the tap above T(k+1) to the upper
+comparator and the tap below T(k-1) to the lower one, with T(j) = vrefl +
+j x 3.125 mV. A crossing of T(k+1) upward or of T(k-1) downward gives one
+token and moves the state one LSB that way, so the new DAC level equals the
+crossed level. The controller's internal strobe moves the registers and the
+taps, and ``change`` follows it through ten kit delay cells, so ``code`` and
+``direction`` are valid at the ports before ``change`` rises. ``ack`` high
+lowers ``change``. While the token is open and during the holdoff both
+comparators' first stages are equalized, and the controller re-arms only
+after the holdoff timer has raised ``ready``, the acknowledge is low and
+``ready`` has fallen again. At code 0 and 127 the controller ignores ``dec``
+and ``inc`` respectively. After ``rst_n`` rises the controller runs one
+holdoff before it arms.
 
 Results
 -------

@@ -46,21 +46,105 @@ Guard too small
    13 to 12 fingers gave a guard of 2.47 mV. 11 fingers of 75.5 um against
    10 of 75 um give 3.14 mV at tt.
 
-Decision time far over budget (open)
+Decision time far over budget (first cut)
    The first cut decides in 183 ns at tt and 243 ns at ss_hot against a
    budget of 60 ns: about 12 ns for the 10 kOhm input, 75 ns for the
    first-stage output (gain about 20, 80 fF against 650 kOhm) and 60 to
    90 ns for the second stage on 1 uA.
 
+Second cut: one comparator cell for both
+   The guard moved into the string, so both comparators are one cell
+   (cells/comparator.spice). The entries below were met while building it,
+   in ``signoff sim`` runs of the offset, comparator and re-arm benches on
+   the schematic, with the taps behind 94 kOhm, the string's Thevenin
+   resistance for both taps moving together.
+
+Input step kicks the far tap
+   An input step lifts the pair's tail, which kicks the tap on the other
+   input by 1 to 3 mV in the same direction through the pair's gate-source
+   capacitance. Behind 94 kOhm and about 1 pF the tap needs about 100 ns to
+   return, and until then most of the 2 mV overdrive is gone. A 10 pF MIM
+   capacitor on the tail cut the 1-LSB case from 104 to 85 ns. 40 pF cut the
+   kick from 0.8 to 0.16 mV but stalled the comparator for 1.6 us after a
+   full-span input step, so 10 pF stays. Open: the decision is set by this
+   kick and the second stage's slew.
+
+Cascode does not hold the pair's drain
+   A native cascode at the pair's own current has the pair's gm in weak
+   inversion, so the pair's drain moves with the input (in opposite phase)
+   and its gate-drain capacitance counts twice. With the pair area that the
+   offset rows need, the input capacitance is 0.90 to 1.04 pF against the
+   0.6 pF budget. Open.
+
+Balanced second stage read as asserted
+   The output inverter tripped above the mirror node's voltage, so a
+   balanced second stage gave a -0.34 mV systematic trip. The inverter pfet
+   (w=0.84 l=3) is now weaker than its starve device at that point.
+
+Outputs chattered near the trip
+   With the taps behind 94 kOhm, 15 nA of positive feedback was smaller than
+   the kick and the outputs chattered. The feedback is now 0.12 uA and acts
+   only once the output is asserted, so it moves the release trip alone.
+
+Lower offset row missed
+   With 576 um2 a side and a w=5 second stage the lower comparator's offset
+   sigma was 0.614 mV over 30 samples. 648 um2 a side and a first-stage gain
+   of 14.5 brought it under 0.6 mV. A second stage of 4 and 8 um2 gave
+   0.574 and 0.606 mV, so it is 6 and 12 um2 (w=6 l=1 pair, w=6 l=2 mirror).
+
+Second stage too slow
+   A w=10 l=2 second-stage pair loaded each first-stage output and a w=8 l=4
+   mirror in triode loaded the common-source output at the rail, so the
+   decision took 206 to 227 ns. The w=6 l=1 pair and w=6 l=2 mirror give
+   152 to 172 ns on the schematic. A stronger output-inverter pfet was
+   faster (113 to 132 ns in a short deck) but made the lower comparator
+   assert at the 50 uV hold point in 6 of 30 samples, so it was not kept.
+
+Starved common-mode diode
+   A 3 uA tail with the pfet loads unchanged left the common-mode diode
+   without current, and the gain fell to 6.5 with 0.26 mV trips and 163 uV
+   of noise. Tail and loads must be resized together, which was not done.
+
+Equalize check fired on a tap step
+   At ss_hot a 200 mV tap step through 94 kOhm fired the upper comparator,
+   which was still releasing when ``start`` rose. The comparator bench now
+   moves across the span with 2 us ramps.
+
+Re-arm trip measured on too fast a ramp
+   Widened to 3 mV for five sigma of offset at the old duration, the ramp ran
+   at 0.2 mV/us and the decision lag moved the measured trip, which cut the
+   re-arm margin at tt from 0.219 to 0.178 mV on the same netlist. The ramps
+   now last 60 us (0.1 mV/us).
+
 String
 ------
 
 Tap settling with both taps moving
-   vbot and vtop sit on neighbouring substring nodes and move together at
-   every one-LSB step, so they settle as one through about 120 kOhm at
-   mid-substring, twice the single-tap figure of the plan. The first cut
-   settles in 59 ns at ss_hot with 0.5 pF placeholder loads and in 88 ns at
-   tt with the transistor comparators on the taps (open).
+   The two comparator inputs sit on taps two steps apart and move together
+   at every one-LSB step, so they settle as one. The first cut (1 kOhm and
+   16 kOhm units) settled in 59 ns at ss_hot with 0.5 pF placeholder loads
+   and in 88 ns at tt with the transistor comparators on the taps. With 750
+   Ohm and 12 kOhm units every substring node plateaus at 0.6 LSB and then
+   decays with about 48 kOhm and 1.2 pF, so the string alone (two 0.6 pF
+   loads) takes about 40 ns at ss_cold, and 56 to 74 ns with the transistor
+   comparators. Settling rose from 45 to 62 ns at tt when the comparator's
+   tail gained its 10 pF capacitor, because the tail no longer follows the
+   input and the whole gate capacitance loads the taps. Open, with the
+   comparators' input capacitance.
+
+Taps near the input read off
+   A comparator resting exactly at balance disturbs its own tap by 0.07 to
+   0.1 mV. The dac bench keeps the input half an LSB off every level and
+   puts it on the new vbot at each timed move.
+
+Code 0 read before it settled
+   Code 0 followed the 80-LSB jump of the sweep by one slot, and vtop(0) was
+   0.26 mV off at ff_hot. Code 0 is held for two slots.
+
+Guard error in mismatch
+   The 0p69 substring and divider units of 17 um2 have 0.5 % mismatch each,
+   and the guard error reached 2.66 % of an LSB in 10 samples against the
+   3 % budget. Wider 1p41 units would halve it; they are not drawn yet.
 
 Tap levels off by 10 uV in a transient
    At the default tolerance the tap levels of the stepped transient were up
@@ -133,6 +217,34 @@ Bridge outputs stopped the transient
    resistance of a kit gate, now sits between each bridge and its kit
    buffer, and the same run completes.
 
+Lost edges of change
+   Long whole-circuit runs of the first cut lost an edge of ``change``
+   between the co-simulated logic and its pin in five of the long runs
+   tried (a 5 ms run at ss_hot in each of four tries), and the handshake
+   froze. Each lost edge came from the 1 ns ``#`` delay inside the
+   Verilated wrapper, because d_cosim cannot take back an event when
+   ngspice rejects a step. The wrapper now has no delay, the logic issues an
+   internal strobe (``shift``), and ``change`` is that strobe behind ten kit
+   delay cells in the netlist. Every loop measurement now fails the run with
+   "lost logic event" on change held against a high acknowledge for 30 ns,
+   change high for 300 ns, a code step with no token, a token with no code
+   step, or a crossing owed for 3 us. RESULT_LOSSES
+
+vlnggen linked a timing library that was not built
+   With no delay left in the RTL, Verilator built no timing support, yet
+   ``--timing`` made vlnggen link it, and the build failed. The flag is gone.
+
+Code valid only 0.7 ns before change
+   Two dlygate4sd3_1 cells gave 0.72 ns from the code outputs settled to
+   ``change`` rising at tt. An unloaded kit delay cell takes 0.38 ns at tt
+   and 0.28 ns at ff_hot, so ten cells are used (3.1 ns at tt).
+
+Power-up pulse of change taken as a token
+   ``change`` is high for a few nanoseconds at power-up, before ``rst_n``
+   first falls. The lost-event check counted it and failed the first code
+   comparison. It now starts from the code it reads, after any token that
+   the code already holds.
+
 Benches
 -------
 
@@ -165,3 +277,85 @@ A shared control file voided the run
    ``source``. ngspice loads such a file as a new, empty circuit and prints
    an error, and any ngspice error voids a signoff run. The few lines are
    now written out in each deck.
+
+Solver settings tried for run time
+   No setting was kept, because none left every figure within 1 % of a
+   reference run. In the delay bench at tt a 10 ns time-step limit instead
+   of 2 ns cut the CPU time from 11 minutes to 222 s but moved single
+   delays by up to 4 %. In the hold bench at tt a 100 ns limit instead of
+   20 ns and noise held 250 ns instead of 100 ns both ran no faster. A 12 us
+   stretch of the delay bench spent 88 of its 135 s loading the matrix
+   (4.2 ms a load, about 550 transistors), 3 iterations a time point.
+
+Layout
+------
+
+These were met while drawing the comparator core in layout/comparator_core.tcl
+and checking it with ``signoff run signoff/core.toml``.
+
+Devices landed outside the top cell
+   The generator misbehaves in a batch Magic run. Each device is drawn into
+   its own cell and placed as a child of the top cell.
+
+Circular structure
+   Making device cells while sizing rows changed the edit cell. The top cell
+   is loaded again after each device cell.
+
+Wells too close
+   Pfet wells 0.4 um apart (nwell.2a, hvi.5), because the spacing was taken
+   from the generator's fixed box. Gaps are measured over every layer,
+   1.4 um.
+
+Tap via shorted the tail to vssa
+   A guard-ring via 0.295 um from the last stripe (met2.2). It sits at least
+   0.46 um away now.
+
+Small metal under vias
+   0.26 um stubs under a 0.28 um via2 (via2.4a) and unused bottom gate
+   contacts of 0.067 um2 (met1.6). Every via2 gets a 0.28 by 0.38 um pad,
+   and the generator draws no bottom gate contact.
+
+MIM top plate too close
+   The top-plate metal3 island stood 0.6 um from capm (capm.11). It is
+   1.5 um away.
+
+Bent resistor too short
+   A snaked res_high_po_0p35 extracts about 4 um short. Its legs are 4 um
+   longer in all.
+
+MIM columns left open
+   The generator joins units only within a column, and refuses sides over
+   30 um, so large capacitors are single columns of units split over
+   several instances.
+
+Inputs shorted through split contacts
+   Magic splits contact rectangles, and the sorting of stripes, pads and
+   rings joined vin, vtop and vssa. Rectangles are merged per column before
+   sorting.
+
+Dummies counted as devices
+   Four dummies on the tail doubled the width that LVS saw. Two dummies sit
+   on the tail at opposite corners and two are tied to vssa, which LVS drops.
+
+Old cells read back
+   ``load`` read an old cell from disk before the generator painted over it
+   when cell numbering changed. The script deletes its old cells first.
+
+Turned loads left open
+   The orientation table swapped 90 and 270 degrees, so turned loads left
+   gates and wells open. Each orientation was tested, and a gate stub that
+   came 0.07 um from its ring tap moved the tap to the far corner.
+
+Extracted core decided 1.6 times slower
+   Jumpers to the far end put 121 fF on the first-stage outputs, and the
+   extracted core decided in 452 ns against 198 ns on the schematic. Local
+   jumper channels, the pairs side by side in the middle, the second stage
+   in one row and turned loads brought it to 323 ns.
+
+Start line coupled onto the taps
+   On the extracted core the re-arm bench at tt gave a false assertion of
+   the upper comparator with the input 0.1 LSB inside the window (margin
+   -0.36 mV against +0.22 mV on the schematic). The ``start`` line, which
+   swings the full supply at each release, coupled 1.5 fF onto vtop and
+   2.3 fF onto vguard (about 2.7 mV on a tap behind 94 kOhm) and 2.5 fF onto
+   a first-stage output. RESULT_START
