@@ -16,8 +16,8 @@ vsrc_top src_top 0 {vtop_dc}
 rtop src_top vtop {rtap}
 vsrc_guard src_guard 0 {vguard_dc}
 rguard src_guard vguard {rtap}
-vsrc_in src_in 0 pwl(0 {vtop_dc-span} 1u {vtop_dc-span} 31u {vtop_dc+span} 31.5u {vguard_dc+span}
-+ 32u {vguard_dc+span} 62u {vguard_dc-span})
+vsrc_in src_in 0 pwl(0 {vtop_dc-span} 1u {vtop_dc-span} 61u {vtop_dc+span} 61.5u {vguard_dc+span}
++ 62u {vguard_dc+span} 122u {vguard_dc-span})
 rsrc_in src_in vin 10k
 
 * power-up equalize, then start low while the trips are found
@@ -35,13 +35,13 @@ cw_dec dec 0 5f
 .control
 save v(vin) v(inc) v(dec) v(start) v(vdda) v(xcore.xupper.o_p) v(xcore.xupper.o_n) v(xcore.xlower.o_p) v(xcore.xlower.o_n)
 
-* assert trips from ramps at 0.2 mV/us wide enough for 5 sigma of offset, and each first stage's gain and output at its trip
-tran 50n 62u
+* assert trips from ramps at 0.1 mV/us wide enough for 5 sigma of offset, and each first stage's gain and output at its trip
+tran 50n 122u
 let half = v(vdda)[0] / 2
 let d_upper = v(xcore.xupper.o_p) - v(xcore.xupper.o_n)
 let d_lower = v(xcore.xlower.o_p) - v(xcore.xlower.o_n)
-meas tran t_up when v(inc)=$&half rise=1 from=1u to=31u
-meas tran t_lo when v(dec)=$&half rise=1 from=32u to=62u
+meas tran t_up when v(inc)=$&half rise=1 from=1u to=61u
+meas tran t_lo when v(dec)=$&half rise=1 from=62u to=122u
 meas tran up_trip find v(vin) at=$&t_up
 meas tran lo_trip find v(vin) at=$&t_lo
 meas tran d_up_trip find d_upper at=$&t_up
@@ -50,10 +50,10 @@ meas tran d_up_a find d_upper at=2u
 meas tran d_up_b find d_upper at=5u
 meas tran in_up_a find v(vin) at=2u
 meas tran in_up_b find v(vin) at=5u
-meas tran d_lo_a find d_lower at=33u
-meas tran d_lo_b find d_lower at=36u
-meas tran in_lo_a find v(vin) at=33u
-meas tran in_lo_b find v(vin) at=36u
+meas tran d_lo_a find d_lower at=63u
+meas tran d_lo_b find d_lower at=66u
+meas tran in_lo_a find v(vin) at=63u
+meas tran in_lo_b find v(vin) at=66u
 let gain_up = (d_up_a - d_up_b) / (in_up_b - in_up_a)
 let gain_lo = (d_lo_a - d_lo_b) / (in_lo_a - in_lo_b)
 set up_trip = $&up_trip

@@ -99,3 +99,115 @@ so.
      - Every flop and the direction latch in the RTL reset on ``rst_n``.
        Every whole-circuit bench starts from a reset. The Icarus reset test
        over every output comes with the model and is not built yet.
+
+Second round
+------------
+
+The first cut was measured at every corner and in mismatch, the plan was
+revised (string guard, one comparator cell, bundled token, reset that holds
+``start``, recomputed budgets, drawn core), and the revision was read again
+by one more reviewer with only the specification, the plan and the findings
+above. R9 and R10 come from runs on the first cut, R11 to R14 from that
+reading. R15 and R16 are cases from a further reading of the plan, which
+simulated nothing. A third case of that reading, a common-source stage that
+reads an equalized first stage as asserted, is the part of R10 that held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 25 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R9
+     - ss_cold, ss_hot and ff_hot, the step bench on the first cut: 4 tokens
+       too many and 3 too few, because a guard made by a width ratio in a
+       weak-inversion pair is proportional to absolute temperature (2.69 mV
+       at ss_cold, 3.73 mV at ss_hot, against a 3.125 mV LSB).
+     - serious
+     - The guard is a string tap, vguard = T(k-1), and both comparators are
+       one cell. A divider of 16 identical units across each MSB unit gives
+       the node one LSB below each MSB node for LSB position 0.
+     - The step bench (``step_tokens``, every corner) and the dac bench's
+       ``guard_error_pct`` (``dac_guard``, every corner). RESULT_R9
+   * - R10
+     - tt, 100 mismatch samples with the input 0.1 LSB inside the window
+       when ``start`` falls: the common-source stage leaving its reset pulled
+       its own tail, kicked the first stage and the input by about 200 uV,
+       and gave one false token with the input still.
+     - serious
+     - The second stage keeps its current while ``start`` is high. A pfet
+       holds its output at the deasserted rail, so its tail does not move
+       when the clamp lets go.
+     - The re-arm bench with both taps behind 94 kOhm, the input 0.5 and
+       0.1 LSB inside the window, at every corner and in 100 samples at tt
+       (``rearm_false``, ``rearm_margin`` and their mismatch rows).
+       RESULT_R10
+   * - R11
+     - Any corner, a 10-LSB step landing 0.1 LSB past a level: a systematic
+       trip of 0.31 mV or more beyond its tap never crosses the last level.
+     - major
+     - Systematic trip, offset plus half the hysteresis, at most 0.2 mV at
+       every corner.
+     - The offset bench's ``trip_mv`` (``comparator_trip``, every corner)
+       and the step bench at every corner. RESULT_R11
+   * - R12
+     - tt, ``rst_n`` pulled low 10 ns into a token and released at 30 ns
+       with ``inc`` high: the controller re-armed at once, took the late
+       acknowledge of the interrupted token as the new one's, and the
+       comparators were never equalized.
+     - major
+     - ``rst_n`` holds ``start`` high. After it rises the controller waits
+       for ``ack`` low and ``ready`` high, lowers ``start``, waits for
+       ``ready`` low and only then arms.
+     - The step bench's reset in the middle of a run of tokens
+       (``reset_code``, ``reset_change``, every corner). The Icarus cases
+       with ``rst_n`` in each phase of both handshakes come with the logic
+       bench and are not built yet. RESULT_R12
+   * - R13
+     - Codes at LSB position 0: vbot sits one MSB switch drop above the MSB
+       node while vguard is the unloaded segment below, so the guard is 1.9
+       to 2.5 % of an LSB wide against a 1 % budget.
+     - minor
+     - Guard budget 3 % of an LSB at every code, bottom MSB switches of
+       150 Ohm or less at ss_cold.
+     - The dac bench's ``guard_error_pct`` at every corner and in 10
+       mismatch samples. RESULT_R13
+   * - R14
+     - The budgets: 13.5 uA left 0.7 uW under the idle stretch, and the
+       first cut's signoff run took 274 CPU-minutes against about 240 for
+       30 minutes on 8 cores, before the extracted core, the string's guard
+       divider and the re-arm samples were added.
+     - minor
+     - Idle ceiling 13.9 uA at tt, a shorter hold walk, and the cost of each
+       bench timed on the revised netlists.
+     - The CPU time of each bench in the README, and ``ci_time`` in
+       ``signoff/pending`` while CI does not fit. RESULT_R14
+   * - R15
+     - The delay row judged on schematic comparators, although the
+       specification asks for extracted ones: two comparator inputs on
+       adjacent taps behind the string's resistance settle slower than
+       budgeted, and 0.3 pF of layout on each input adds about 30 ns that a
+       schematic run never shows.
+     - serious
+     - The comparator core is drawn, and every whole-circuit bench, the
+       delay bench among them, simulates its extracted netlist at every
+       corner.
+     - ``signoff/bootick.toml`` gives ``comparator_core`` its layout, and
+       ``signoff/core.toml`` signs the drawn core off for DRC, LVS and the
+       offset rows. RESULT_R15
+   * - R16
+     - ``code`` switches just after ``change`` rises, so a processor that
+       captures ``code`` on the token's edge reads the old state or a mix
+       of both (79 to 80 read as 95). Zero-delay runs hide it.
+     - major
+     - ``code`` is the new state, valid before ``change`` rises and held
+       until the next token. An internal strobe moves the registers, and
+       ``change`` follows it through ten kit delay cells.
+     - The step bench's least time from the code outputs settled to
+       ``change`` rising at the ports (``code_setup``, at least 2 ns at
+       every corner). The register and encoder delays that the zero-delay
+       RTL lacks are timed by the logic's flow, which is not built yet.
+       RESULT_R16

@@ -193,7 +193,7 @@ proc via1_at {x y {grow x}} {
 # place a cell with its bus side toward the bus and return the width used; a turned cell
 # has its +x side toward the bus
 proc place_cell {cell instance row x mirror facing {turned 0}} {
-    global place edge
+    global place edge lowest
     set r [cell_rects $cell]
     lassign [dict get $r bbox] x1 y1 x2 y2
     set place(row) $row
@@ -214,6 +214,9 @@ proc place_cell {cell instance row x mirror facing {turned 0}} {
     set orient [dict get {"1 0 0 1" 0 "-1 0 0 1" h "1 0 0 -1" v "-1 0 0 -1" 180
         "0 -1 1 0" 270 "0 1 1 0" 90v "0 -1 -1 0" 90h "0 1 -1 0" 90} $place(matrix)]
     getcell $cell $orient child 0 0 parent $place(ox) $place(oy)
+    foreach corner [list [list $x1 $y1] [list $x2 $y2]] {
+        set lowest [expr {min($lowest, [lindex [to_top {*}$corner] 1])}]
+    }
     identify $instance
     return $width
 }
@@ -227,12 +230,10 @@ proc mos {instance gencell params nets row x mirror} {
     set contacts [merge [dict get $r viali]]
     set rows [lsort -integer -unique [lmap c $contacts {lindex $c 1}]]
     set stripes {}; set pads {}; set ring {}
+    set order {stripes pads ring}
+    if {[dict exists $params botc] && [dict get $params botc]} { set order {ring pads stripes} }
     foreach c $contacts {
-        switch [lsearch $rows [lindex $c 1]] {
-            0 { lappend stripes $c }
-            1 { lappend pads $c }
-            2 { lappend ring $c }
-        }
+        lappend [lindex $order [lsearch $rows [lindex $c 1]]] $c
     }
     set stripes [lsort -integer -index 0 $stripes]
     set h [um 0.13]
@@ -463,21 +464,82 @@ proc block {segments x mirror} {
     return $x
 }
 
+# start and both startb nets leave the bus and run under the south row, startb on m3 and start
+# on m4 further out, because their 1.8 V swing kicked the taps and the first-stage outputs through
+# the tracks, stubs and jumpers beside them
+set below {start {m4 5.0} upper_startb {m3 3.0} lower_startb {m3 3.0}}
+
+proc route_below {} {
+    global terminals lowest edge below start_label
+    set kept {}
+    set xs [dict create]
+    foreach t $terminals {
+        lassign $t net x y row
+        if {![dict exists $below $net]} { lappend kept $t; continue }
+        if {$row ne "south"} { error "$net has a terminal on the north row" }
+        lassign [dict get $below $net] layer depth
+        set floor [expr {$lowest - [um $depth]}]
+        if {$layer eq "m3"} {
+            # a drop beside a first-stage output steps away from it first
+            set nearest ""
+            foreach other $terminals {
+                lassign $other name ox oy
+                if {$name eq $net || abs($oy - $y) > [um 1.0]} { continue }
+                if {$nearest eq "" || abs($ox - $x) < abs([lindex $nearest 1] - $x)} { set nearest $other }
+            }
+            set xd $x
+            if {[regexp {_(o_p|o_n|dp|dn|tail2?)$} [lindex $nearest 0]]} {
+                set xd [expr {$x + ([lindex $nearest 1] > $x ? -1 : 1) * [um 1.0]}]
+            }
+            dict lappend xs $net $xd
+            paint_top [expr {$x - [um 0.14]}] [expr {$y - [um 0.19]}] [expr {$x + [um 0.14]}] [expr {$y + [um 0.19]}] m2
+            paint_top [expr {$x - [um 0.14]}] [expr {$y - [um 0.14]}] [expr {$x + [um 0.14]}] [expr {$y + [um 0.14]}] via2
+            paint_top [expr {min($x, $xd) - [um 0.2]}] [expr {$y - [um 0.2]}] [expr {max($x, $xd) + [um 0.2]}] [expr {$y + [um 0.2]}] m3
+            paint_top [expr {$xd - [um 0.2]}] [expr {$floor - [um 0.2]}] [expr {$xd + [um 0.2]}] [expr {$y + [um 0.2]}] m3
+            continue
+        }
+        dict lappend xs $net $x
+
+        # start climbs out of the row on m2 first, clear of the startb drain beside its gate
+        set ys [expr {$edge(south) + [um 0.25]}]
+        paint_top [expr {$x - [um 0.14]}] [expr {$y - [um 0.19]}] [expr {$x + [um 0.14]}] [expr {$ys + [um 0.19]}] m2
+        paint_top [expr {$x - [um 0.14]}] [expr {$ys - [um 0.14]}] [expr {$x + [um 0.14]}] [expr {$ys + [um 0.14]}] via2
+        paint_top [expr {$x - [um 0.25]}] [expr {$ys - [um 0.25]}] [expr {$x + [um 0.25]}] [expr {$ys + [um 0.25]}] m3
+        paint_top [expr {$x - [um 0.16]}] [expr {$ys - [um 0.16]}] [expr {$x + [um 0.16]}] [expr {$ys + [um 0.16]}] via3
+        paint_top [expr {$x - [um 0.2]}] [expr {$floor - [um 0.2]}] [expr {$x + [um 0.2]}] [expr {$ys + [um 0.3]}] m4
+    }
+    set terminals $kept
+
+    # runs under the row
+    dict for {net list} $xs {
+        lassign [dict get $below $net] layer depth
+        set floor [expr {$lowest - [um $depth]}]
+        set x1 [expr {[tcl::mathfunc::min {*}$list] - [um 0.2]}]
+        set x2 [expr {[tcl::mathfunc::max {*}$list] + [um 0.2]}]
+        paint_top $x1 [expr {$floor - [um 0.2]}] $x2 [expr {$floor + [um 0.2]}] $layer
+        if {$net eq "start"} {
+            set start_label [list $x1 [expr {$floor - [um 0.1]}] [expr {$x1 + [um 0.2]}] [expr {$floor + [um 0.1]}]]
+        }
+    }
+}
+
 # bus with one m3 track per net and row side, fed by m2 stubs from the terminals
 proc bus {ports} {
-    global terminals edge track_pitch bus_margin stub_half channels channel_width channel_columns
+    global terminals edge track_pitch bus_margin stub_half channels channel_width channel_columns start_label
+    route_below
     set nets(south) {}; set nets(north) {}
     foreach t $terminals {
         lassign $t net x y row
         if {[lsearch -exact $nets($row) $net] < 0} { lappend nets($row) $net }
     }
 
-    # supplies nearest the rows, then the starved and high-impedance nets between quiet bias tracks
-    set urgent {_x _cs _y _rd _o_p _o_n vin vtop vguard}
+    # supplies nearest the rows with the input between them, then the starved and high-impedance
+    # nets between quiet bias tracks
+    set urgent {vtop vguard _x _cs _y _rd _o_p _o_n}
     foreach row {south north} {
         set quiet {}; set signal {}
         foreach net $nets($row) {
-            if {$net in {vssa vdda}} { continue }
+            if {$net in {vssa vin vdda}} { continue }
             if {[regexp {^(vcas|vbp|ibias|vbp_holdoff|.*_local)$} $net]} {
                 lappend quiet $net
             } else {
@@ -489,7 +551,11 @@ proc bus {ports} {
             }
         }
         set signal [lmap item [lsort -integer -index 0 $signal] {lindex $item 1}]
-        set order [lmap net {vssa vdda} {expr {$net in $nets($row) ? $net : [continue]}}]
+
+        # the decoupled bias nets go beside the taps, and ibias, which has no capacitor, further on
+        set quiet [concat [lsearch -all -inline -regexp $quiet {^(vbp|vcas|.*_vbp_local)$}] \
+            [lsearch -all -inline -not -regexp $quiet {^(vbp|vcas|.*_vbp_local)$}]]
+        set order [lmap net {vssa vin vdda} {expr {$net in $nets($row) ? $net : [continue]}}]
         while {[llength $quiet] || [llength $signal]} {
             if {[llength $signal]} { lappend order [lindex $signal 0]; set signal [lrange $signal 1 end] }
             if {[llength $quiet]} { lappend order [lindex $quiet 0]; set quiet [lrange $quiet 1 end] }
@@ -505,8 +571,10 @@ proc bus {ports} {
         }
     }
 
-    # nets on both sides meet on m2 jumpers in the nearest free channel
-    foreach channel $channels { set used($channel) 0 }
+    # nets on both sides meet on m2 jumpers in the nearest free channel. The input and the two
+    # taps take separate channels, because neighbouring jumpers span most of the bus height.
+    set apart {vin vtop vguard}
+    foreach channel $channels { set used($channel) 0; set held($channel) 0 }
     foreach net $nets(south) {
         if {[lsearch -exact $nets(north) $net] < 0} { continue }
         set xs [lmap t $terminals {expr {[lindex $t 0] eq $net ? [lindex $t 1] : [continue]}}]
@@ -514,11 +582,13 @@ proc bus {ports} {
         set best ""
         foreach channel $channels {
             if {$used($channel) >= $channel_columns} { continue }
+            if {$net in $apart && $held($channel)} { continue }
             if {$best eq "" || abs($channel - $middle) < abs($best - $middle)} { set best $channel }
         }
         if {$best eq ""} { error "no free channel for $net" }
         set column [expr {$best - $channel_width + [um 0.8] + $used($best) * $track_pitch}]
         incr used($best)
+        if {$net in $apart} { set held($best) 1 }
         lappend terminals [list $net $column $track(south,$net) jumper]
         lappend terminals [list $net $column $track(north,$net) jumper]
         paint_top [expr {$column - $stub_half}] [expr {$track(south,$net) - [um 0.19]}] \
@@ -549,6 +619,12 @@ proc bus {ports} {
     # port labels on the tracks
     set index 0
     foreach port $ports {
+        if {$port eq "start"} {
+            box values {*}$start_label
+            label $port c metal4
+            port make [incr index]
+            continue
+        }
         foreach row {south north} {
             if {![info exists track($row,$port)]} { continue }
             set ty $track($row,$port)
@@ -575,6 +651,13 @@ proc fet {instance kind key nets} {
     global size model
     lassign $size($key) w l
     return [list mos $instance $model($kind) [list w $w l $l nf 1] $nets]
+}
+
+# gate contacted on the side away from the bus, so that no drain stub crosses the gate bar
+proc low_gate_fet {instance kind key nets} {
+    set entry [fet $instance $kind $key $nets]
+    lset entry 3 [dict merge [lindex $entry 3] {topc 0 botc 1 viagt 0 viagb 100}]
+    return $entry
 }
 
 proc turned_fet {instance kind key nets} {
@@ -636,7 +719,6 @@ proc comparator {prefix inp inn start out vbn vbp vcas} {
         set side [expr {($i % 4 == 0 || $i % 4 == 3) ? "p" : "n"}]
         lappend south [turned_fet ${p}load_$side$i plvt load [list [set o_$side] $vbp_local vdda vdda]]
     }
-    lappend south [fet ${p}eq p eq [list $o_p $startb $o_n vdda]]
     lappend south [fet ${p}diode plvt diode [list $cm $cm vdda vdda]] |
     lappend south [resistor ${p}rgain_p gain [list $o_p $cm vssa]]
     lappend south [resistor ${p}rgain_n gain [list $o_n $cm vssa]]
@@ -646,8 +728,11 @@ proc comparator {prefix inp inn start out vbn vbp vcas} {
     }
     lappend segments [list $south $north]
 
-    # second stage, starved inverter and output in one row, so that their nets need no jumper
-    set south [list [fet ${p}in2_p n in2 [list $rd $o_p $tail2 vssa]]]
+    # equalizer, second stage, starved inverter and output in one row, so that their nets need no
+    # jumper. The equalizer sits at the channel end with its gate contacted underneath, because its
+    # startb drop ran beside the tall loads and its gate bar under an output stub.
+    set south [list [low_gate_fet ${p}eq p eq [list $o_p $startb $o_n vdda]] |]
+    lappend south [fet ${p}in2_p n in2 [list $rd $o_p $tail2 vssa]]
     for {set j 0} {$j < $size(tail2_count)} {incr j} {
         lappend south [fet ${p}tail2_$j n tail [list $tail2 $vbn_local vssa vssa]]
     }
@@ -705,9 +790,10 @@ set middle [bias bias_ ibias vbp_holdoff vbp vcas]
 foreach side {0 1} row {south north} {
     set entries {}
     foreach segment [concat $upper $lower $middle] { lappend entries {*}[lindex $segment $side] }
-    set nets($row) [row_nets $entries]
+    set nets($row) [lsearch -all -inline -not -regexp [row_nets $entries] {^(start|.*_startb)$}]
 }
 set edge(south) 0
+set lowest 0
 set edge(north) [expr {2 * $bus_margin + ([llength $nets(south)] + [llength $nets(north)]) * $track_pitch}]
 
 # input pairs meeting in the middle, bias bank beside the lower comparator
