@@ -116,6 +116,32 @@ Re-arm trip measured on too fast a ramp
    re-arm margin at tt from 0.219 to 0.178 mV on the same netlist. The ramps
    now last 60 us (0.1 mV/us).
 
+Attempts on the decision time
+   Three comparator designs have been measured against the 60 ns decision
+   budget and the 200 ns delay row. They are the attempt records of the
+   ``comparator_decision`` and ``delay`` rows.
+
+   1. The first cut (two cells with the guard in the lower pair's width
+      ratio, mirror load with 650 kOhm of gain resistance, 1 uA second
+      stage): decision 183 to 243 ns over the four corners and delay 403 to
+      586 ns, schematic, in ``signoff run signoff/bootick.toml`` on commit
+      ebc2894.
+   2. One cell, 648 um2 pair under native cascodes with a 10 pF tail
+      capacitor, current-source loads with gain resistors into a
+      common-mode diode, w=10 l=2 second stage: decision 202 to 227 ns,
+      schematic, ``signoff sim signoff/bootick.toml comparator`` at each
+      corner on commit 4f11ae9; delay 157 to 221 ns at tt on the schematic.
+   3. The same with a w=6 l=1 second stage and a w=6 l=2 mirror: decision
+      152 to 172 ns on the schematic, 273 ns at tt on the extracted core
+      after the layout's start line was moved (commit 3727e4e). The delay
+      on the extracted core at every corner is in the README.
+
+   What is left is structural: the kick of the far tap through the pair's
+   tail, and the common-source output's swing of about 0.75 V on about
+   0.3 uA. A bounded second-stage swing, a tail that holds still without
+   storing charge, or a pair with less gate capacitance against the taps
+   are the next designs to try.
+
 String
 ------
 

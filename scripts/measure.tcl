@@ -359,6 +359,21 @@ proc measure::codes {waves threshold} {
   return $result
 }
 
+# start of the first run of true flags that lasts longer than limit, or ""
+proc measure::held_longer {times flags limit} {
+  set since ""
+  foreach t $times flag $flags {
+    if {!$flag} {
+      set since ""
+    } elseif {$since eq ""} {
+      set since $t
+    } elseif {$t - $since > $limit} {
+      return $since
+    }
+  }
+  return ""
+}
+
 # a lost edge between the co-simulated logic and its pins leaves a mark that
 # no working loop makes: change held high against a high acknowledge, change
 # high with no acknowledge at all, a code step with no token or a token with
@@ -376,34 +391,21 @@ proc measure::check_events {waves tokens vrefl begin end threshold} {
   set input [column $waves vsrc]
   set codes [codes $waves $threshold]
 
-  set both_since ""
-  set change_since ""
-  foreach t $times c $change a $ack {
-    if {$c > $threshold && $a > $threshold} {
-      if {$both_since eq ""} {
-        set both_since $t
-      } elseif {$t - $both_since > $overlap_limit} {
-        fail [format "lost logic event: change and ack both high for over %.0f ns from %.4g s" [expr {$overlap_limit * 1e9}] $both_since]
-      }
-    } else {
-      set both_since ""
-    }
-    if {$c > $threshold} {
-      if {$change_since eq ""} {
-        set change_since $t
-      } elseif {$t - $change_since > $change_limit} {
-        fail [format "lost logic event: change high for over %.0f ns from %.4g s" [expr {$change_limit * 1e9}] $change_since]
-      }
-    } else {
-      set change_since ""
-    }
+  set both {}
+  set high {}
+  foreach c $change a $ack {
+    lappend both [expr {$c > $threshold && $a > $threshold}]
+    lappend high [expr {$c > $threshold}]
+  }
+  set since [held_longer $times $both $overlap_limit]
+  if {$since ne ""} {
+    fail [format "lost logic event: change and ack both high for over %.0f ns from %.4g s" [expr {$overlap_limit * 1e9}] $since]
+  }
+  set since [held_longer $times $high $change_limit]
+  if {$since ne ""} {
+    fail [format "lost logic event: change high for over %.0f ns from %.4g s" [expr {$change_limit * 1e9}] $since]
   }
 
-  set token_times {}
-  set steps [dict create]
-  foreach token $tokens {
-    lappend token_times [lindex $token 0]
-  }
   set expected ""
   set next 0
   set token_count [llength $tokens]
