@@ -115,11 +115,14 @@ holdoff before it arms.
 Results
 -------
 
-Every figure below is from one run of ``signoff run signoff/bootick.toml``
-(``make test``) on a clean clone of commit ebc2894 on 2026-12-20, on the
-schematic. Rows that are missed stand in ``signoff/pending``.
+Every figure below is from one run of ``make test`` (``.ci/run``) on a clean
+clone of commit ffd5269 on 2026-12-21, which runs ``signoff run`` on
+``signoff/bootick.toml`` and ``signoff/core.toml``. In every bench that holds
+the comparator core, the core is its extracted netlist (capacitance only).
+The string, the holdoff timer and the kit cells are schematic, and the logic
+is RTL in d_cosim. Rows that are missed stand in ``signoff/pending``.
 
-.. list-table:: Loop on transistors, logic in d_cosim
+.. list-table:: Loop on transistors, logic in d_cosim, extracted core
    :header-rows: 1
 
    * - Figure
@@ -134,18 +137,18 @@ schematic. Rows that are missed stand in ``signoff/pending``.
      - 0
      - 0
      - 0 (and 0 in each of 10 mismatch samples at tt)
-   * - Delay, 2 mV overdrive crossing to settled tap (worst, ns)
-     - 403
-     - 434
-     - 586
-     - 437
+   * - Delay, 2 mV overdrive crossing to settled tap (least to worst, ns)
+     - 192 to 306
+     - 201 to 319
+     - 220 to 352
+     - 194 to 306
      - 200 (missed)
    * - Ramp tracking error (LSB)
-     - 1.68
-     - 1.73
-     - 2.14
-     - 1.80
-     - 2 (missed at ss_hot)
+     - 1.64
+     - 1.69
+     - 1.82
+     - 1.67
+     - 2
    * - Ramp token error, step errors
      - 0, 0
      - 0, 0
@@ -154,16 +157,28 @@ schematic. Rows that are missed stand in ``signoff/pending``.
      - 0, 0
    * - Step token error (tokens)
      - 0
-     - 4
-     - 3
-     - 3
-     - 0 (missed)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Code settled to ``change`` rising (least, ns)
+     - 3.36
+     - 2.84
+     - 3.01
+     - 2.51
+     - at least 2
    * - Code and change with rst_n pulled low mid-token
      - 64, low
      - 64, low
      - 64, low
      - 64, low
      - 64, low
+   * - Idle supply power, input held still (uW)
+     - 25.3
+     - 22.4
+     - 22.7
+     - 28.7
+     - 25 at tt (stretch, missed)
 
 .. list-table:: Sine, full period at tt only
    :header-rows: 1
@@ -172,23 +187,20 @@ schematic. Rows that are missed stand in ``signoff/pending``.
      - Value
      - Limit
    * - Analog supply power while tracking (uW)
-     - 22.4
+     - 27.3
      - 60
    * - Tracking error (LSB)
-     - 1.70
+     - 1.68
      - 2
    * - Step errors
      - 0
      - 0
    * - Tokens against an ideal one-LSB-guard quantizer
-     - 247 against 247
+     - 246 against 247
      -
-   * - Idle power, input held still (uW, stretch)
-     - 21.6
-     - 25
    * - Full-span step and both rails held (token error, step errors,
        tokens while clipped)
-     - 0, 0, 0
+     - 0, 2 (missed), 0
      - 0, 0, 0
 
 .. list-table:: Blocks
@@ -200,36 +212,79 @@ schematic. Rows that are missed stand in ``signoff/pending``.
      - ss_hot
      - ff_hot
      - Limit or budget
-   * - Comparator offset sigma, upper and lower (mV, 30 samples)
-     - 0.46, 0.51
+   * - Comparator offset sigma, upper and lower (mV, 30 samples, extracted
+       core)
+     - 0.453, 0.465
      -
      -
      -
      - 0.6
+   * - Comparator systematic trip, larger of the two (mV)
+     - 0.027
+     - 0.024
+     - 0.046
+     - 0.043
+     - 0.2
    * - Comparator decision, 2 mV overdrive from 2 LSB away (ns)
-     - 183
-     - 210
-     - 243
-     - 189
+     - 273
+     - 298
+     - 302
+     - 277
      - 60 (missed)
-   * - DAC INL (LSB)
-     - 0.068
-     - 0.115
-     - 0.076
-     - 0.076
-     - 0.5 (0.27 worst of 10 samples at tt)
-   * - DAC DNL (LSB)
-     - 0.072
-     - 0.133
-     - 0.081
-     - 0.079
-     - 0.25 (0.18 worst of 10 samples at tt)
-   * - Tap settling, one-LSB move, comparators as load (ns)
+   * - Comparator input capacitance at 1 MHz (pF)
+     - 1.07
+     - 1.20
+     - 1.11
+     - 1.03
+     - 0.6 (missed)
+   * - Re-arm margin, input 0.1 LSB inside the window (mV)
+     - 0.264
+     - 0.313
+     - 0.245
+     - 0.223
+     - at least 0.2 (0.163 least of 100 samples at tt, missed in 4)
+   * - Comparator core supply current, inputs 50 uV inside their trips (uA)
+     - 13.09
+     - 12.71
+     - 13.12
+     - 13.51
+     - 13 (budget)
+   * - Comparator input noise estimate (uV rms)
+     - 80
+     - 63
      - 88
-     - 91
-     - 92
+     - 104
+     -
+   * - DAC INL (LSB)
+     - 0.097
+     - 0.099
+     - 0.069
+     - 0.060
+     - 0.5 (0.174 worst of 10 samples at tt)
+   * - DAC DNL (LSB)
+     - 0.066
+     - 0.071
+     - 0.072
+     - 0.065
+     - 0.25 (0.080 worst of 10 samples at tt)
+   * - Guard error against one LSB (% of an LSB)
+     - 0.79
+     - 1.49
+     - 2.05
+     - 0.60
+     - 3 (2.61 worst of 10 samples at tt)
+   * - Tap settling, one-LSB move, core as load (ns)
      - 73
+     - 88
+     - 88
+     - 63
      - 55 (missed)
+   * - Reference current through the string (uA)
+     - 66.6
+     - 59.9
+     - 57.0
+     - 75.5
+     -
    * - Holdoff (ns)
      - 318
      - 360
@@ -237,17 +292,22 @@ schematic. Rows that are missed stand in ``signoff/pending``.
      - 286
      - 250 to 400
 
-From ``signoff sim signoff/bootick.toml offset --corner tt --samples 0`` and
-``signoff sim signoff/bootick.toml dac --corner tt --samples 0`` on the same
-design: the lower comparator's guard is 3.14 mV, the upper comparator's
-input noise is estimated at 98 uV rms, both comparators and the bias bank
-draw 10.97 uA with each input 50 uV inside its trip, and the string draws
-49.6 uA from the references.
+The drawn comparator core measures 200,550 um2 and passes DRC (the kit's
+KLayout deck and Magic's rules), LVS and extraction in ``signoff run
+signoff/core.toml``, which also holds the offset rows on the extracted
+core. The core's supply current budget of 13 uA (6 uA a comparator and 1 uA
+of bias) is exceeded by up to 0.5 uA.
+
+.. figure:: comparator_core.png
+
+   The comparator core (``make layout-plot``): the two comparators in
+   mirror image with their
+   input pairs in the middle, the bias bank beside the lower one.
 
 .. figure:: sine_tt.png
 
    Input against the DAC level over one sine period at tt, from the sine
-   bench of the signoff run above.
+   bench of the run above.
 
 Definitions
 -----------
@@ -280,13 +340,14 @@ Delay
 Comparator noise
    The input-referred noise of each comparator is an estimate: the first
    stage's output noise from ``.noise`` (100 Hz to 1 GHz, default solver)
-   divided by its DC gain. ngspice has no periodic noise analysis and its
+   divided by its DC gain. The poly resistors of the first stage were
+   checked to make noise on the schematic. ngspice has no periodic noise analysis and its
    devices are silent in a transient, so the whole-circuit benches add the
    estimate as seeded noise at the input.
 
 Power
    ``p_analog_uw`` is the average ``vdda`` power over the sine period. The
-   reference pair carries about 50 uA through the string (20 uW from the
+   reference pair carries 57 to 76 uA through the string (27 uW from the
    references at tt), which is stated apart from the supply. The logic
    supply is not included.
 

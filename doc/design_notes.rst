@@ -254,7 +254,10 @@ Lost edges of change
    delay cells in the netlist. Every loop measurement now fails the run with
    "lost logic event" on change held against a high acknowledge for 30 ns,
    change high for 300 ns, a code step with no token, a token with no code
-   step, or a crossing owed for 3 us. RESULT_LOSSES
+   step, or a crossing owed for 3 us. In the second cut's ``make test`` on commit ffd5269
+   (14 hold, 4 delay, 1 sine, 4 ramp, 4 step and 1 span runs, 28 in all) no
+   run failed on a lost event. ngspice still prints "XSPICE time is behind
+   vtime" tens of times a run, with the co-simulator 0.04 to 0.7 ns ahead.
 
 vlnggen linked a timing library that was not built
    With no delay left in the RTL, Verilator built no timing support, yet
@@ -384,4 +387,8 @@ Start line coupled onto the taps
    -0.36 mV against +0.22 mV on the schematic). The ``start`` line, which
    swings the full supply at each release, coupled 1.5 fF onto vtop and
    2.3 fF onto vguard (about 2.7 mV on a tap behind 94 kOhm) and 2.5 fF onto
-   a first-stage output. RESULT_START
+   a first-stage output. It now runs on metal4 and metal3 under the
+   lowest row, clear of the taps and the first-stage outputs (0.015 fF to
+   each tap), vin lies between the supply tracks and apart from the taps
+   (0.34 fF instead of 4 to 5 fF), and decoupled bias tracks run beside the
+   taps. The margin at tt is 0.264 mV with no false assertion.

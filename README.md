@@ -2,23 +2,25 @@
 
 Bootick is a clockless, event-driven 7-bit delta-modulation ADC for SKY130,
 built as hard IP for the sensor interface of a smart-dust mote. Two
-continuous-time comparators watch the input against two taps of an
-unbuffered segmented resistor string. An asynchronous controller issues one
-change-and-direction token at each level crossing and moves one-hot shift
-registers that select the taps, so the string follows the input one LSB at a
-time. Nothing is sampled and no clock runs. The architecture is the one of
-"A Continuous-Time ADC and Digital Signal Processing System for Smart Dust and
-Wireless Sensor Applications" (Sections 3.2 and 5.1), ported from 90 nm at
-1 V to SKY130 at 1.8 V with a narrower input span (0.2 to 0.6 V), a native
-input pair and a one-LSB guard on the lower comparator.
+continuous-time comparators watch the input against taps of an unbuffered
+segmented resistor string: the upper one against the tap one LSB above the
+DAC level, the lower one against the tap one LSB below it, which is the
+one-LSB guard. An asynchronous controller issues one change-and-direction
+token at each level crossing and moves one-hot shift registers that select
+the taps, so the string follows the input one LSB at a time. Nothing is
+sampled and no clock runs. The architecture is the one of "A Continuous-Time
+ADC and Digital Signal Processing System for Smart Dust and Wireless Sensor
+Applications" (Sections 3.2 and 5.1), ported from 90 nm at 1 V to SKY130 at
+1.8 V with a narrower input span (0.2 to 0.6 V), a native input pair and a
+one-LSB guard taken from the string.
 
 ```
  vin ──────────┬───────────────────────────┐
                │                           │
         ┌──────▼──────────┐         ┌──────▼──────────┐
- vtop ─►│comparator_upper │         │comparator_lower │◄─ vbot
-        │ inc = vin > vtop│         │ dec = vin < vbot│
-        └──────┬──────────┘         │       - 1 LSB   │
+ vtop ─►│ comparator      │         │ comparator      │◄─ vguard
+        │ inc = vin > vtop│         │ dec = vin <     │
+        └──────┬──────────┘         │       vguard    │
                │ inc                └──────┬──────────┘
                │                           │ dec
         ┌──────▼───────────────────────────▼──────────┐
@@ -28,72 +30,125 @@ input pair and a one-LSB guard on the lower comparator.
            │ msb_sel[7:0] lsb_sel[15:0]│ ready        start
            │ (kit buffers)             │               │
         ┌──▼──────────────────┐   ┌────┴────────────┐  │
- vrefh ►│ dac: 8 MSB units    │   │ holdoff timer   │◄─┘
- vrefl ►│ + 16-step substring ├─► vtop, vbot       │
-        └─────────────────────┘   └────▲────────────┘
+ vrefh ►│ dac: 8 MSB units    ├─► vtop, vbot,     │◄─┘
+ vrefl ►│ + 16-step substring │   vguard  holdoff │
+        └─────────────────────┘   └─────────────────┘
  ibias ─► bias (mirror bank) ──► tails, cascodes and loads of both comparators, holdoff current
  start ─► holdoff timer, and the equalizing switches of both comparators' first stages
 ```
 
+Both comparators and their bias bank form the comparator core, which is
+drawn in Magic from the kit's device generators (`layout/comparator_core.tcl`)
+and simulated from its extracted netlist in every bench. The string, the
+holdoff timer and the kit buffers are schematic, and the logic runs as RTL
+in ngspice's d_cosim.
+
+![comparator core layout](doc/comparator_core.png)
+
 ## Results
 
-The whole circuit converts at the typical corner: over one period of a
-full-scale 5 kHz sine it issues 247 tokens, exactly the crossings of an ideal
-one-LSB-guard quantizer, tracks within 1.70 LSB and draws 22.4 uW from vdda.
-It holds still on nine DC levels at every corner and in 10 mismatch samples.
-The loop is too slow: the delay from a 2 mV overdrive crossing to the
-settled tap is 192 to 586 ns against 200 ns, because the comparators decide
-in 183 to 243 ns (budget 60 ns). Those rows, and everything not built yet,
-are listed in `signoff/pending`.
+The whole circuit converts at every corner, but its comparators are too
+slow for the delay row. On nine DC levels it issues no token at any corner
+or in any of 10 mismatch samples. Over one period of a full-scale 5 kHz sine
+at tt it issues 246 tokens against the 247 crossings of an ideal
+one-LSB-guard quantizer, tracks within 1.68 LSB and draws 27.3 uW from vdda.
+Ramps, steps and resets hold their invariants at every corner. The delay
+from a 2 mV overdrive crossing to the settled tap is 192 to 352 ns against
+200 ns, because the extracted comparators decide in 273 to 302 ns against a
+60 ns budget and the taps settle in 63 to 88 ns against 55 ns. The string
+meets INL and DNL with wide margin and holds its guard within 2.6 % of an
+LSB. The drawn core is signed off for DRC, LVS and its offset rows. Every
+missed row, and everything not built yet, is listed in `signoff/pending`
+with its figure.
 
-The table is `spec/table.md` as written by `signoff run
-signoff/bootick.toml` in `make test` (`.ci/run`) on a clean clone of commit
-ebc2894 on 2026-12-20, with `../shared` beside it. The run ended in `SIGNOFF
-OPEN` and took 42 minutes on 8 cores, over the 30 minutes that CI aims at.
-Every figure comes from the schematic: nothing is drawn or extracted yet,
-and the real-number model is not built. `doc/sine_tt.png` is the input
-against the DAC level from the sine bench of that run, drawn by
-`scripts/plot_sine.tcl` (`make sim` draws it again from a fresh run).
+The table is `spec/table.md` of both configurations as written by `make
+test` (`.ci/run`) on a clean clone of commit ffd5269 on 2026-12-21, with
+`../shared` beside it. `signoff/core.toml` ended in `SIGNOFF PASS`.
+`signoff/bootick.toml` ended in `SIGNOFF FAIL`, because the pending list of
+that commit still held two rows that the run met (ramp and sine tracking,
+missed on the first drawn core, whose `start` line coupled onto the taps)
+and lacked two that it missed (`span_steps` and `rearm_margin_mismatch`).
+The list was corrected from that run's report in a later commit, and the
+whole CI was not run again after it. The Netlist column says what was
+simulated: every bench but the holdoff bench holds the comparator core as
+extracted from its layout (capacitance only), while the string, the holdoff
+timer and the kit cells are schematic and the logic runs as RTL in d_cosim.
+signoff's Status column says "on the schematic" for every row of the models
+configuration, whose other cells are schematic. The real-number model is not
+built. `doc/sine_tt.png` is the input against the DAC level from the sine
+bench of that run, drawn by `scripts/plot_sine.tcl` (`make sim` draws it again
+from a fresh run).
 
 ![input against DAC level at tt](doc/sine_tt.png)
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Upper comparator input offset sigma, untrimmed, fixed-seed mismatch at typical | at most 0.6 | 0.46112 | mV | tt, sigma of 30 samples | 0.46112 | 0.46112 | met on the schematic |
-| Lower comparator input offset sigma about its one-LSB guard, untrimmed, fixed-seed mismatch at typical | at most 0.6 | 0.51192 | mV | tt, sigma of 30 samples | 0.51192 | 0.51192 | met on the schematic |
-| Tokens while a DC input steps through nine levels, each held 10 us after settling | at most 0 | 0 | tokens | tt | 0 | 0 | met on the schematic |
-| Tokens during the nine DC holds, in each mismatch sample at typical | at most 0 | 0 | tokens | tt sample 1 | 0 | 0 | met on the schematic |
-| Delay from a 2 mV overdrive crossing to the DAC tap settled within half an LSB | at most 200 | 586.1 | ns | ss_hot | 192 | 586.1 | missed on the schematic |
-| DAC INL over all 128 codes, string with wire loads | at most 0.5 | 0.1149 | LSB | ss_cold | 0.0675 | 0.1149 | met on the schematic |
-| DAC DNL over all 128 codes, string with wire loads | at most 0.25 | 0.1332 | LSB | ss_cold | 0.0717 | 0.1332 | met on the schematic |
-| DAC INL over all 128 codes, in each mismatch sample at typical | at most 0.5 | 0.2749 | LSB | tt sample 8 | 0.0848 | 0.2749 | met on the schematic |
-| DAC DNL over all 128 codes, in each mismatch sample at typical | at most 0.25 | 0.1842 | LSB | tt sample 8 | 0.0666 | 0.1842 | met on the schematic |
-| Analog supply power while tracking a full-scale 5 kHz sine | at most 60 | 22.39 | uW | tt | 22.39 | 22.39 | met on the schematic |
-| Largest distance between the input and the DAC level over one full-scale 5 kHz sine period | at most 2 | 1.699 | LSB | tt | 1.699 | 1.699 | met on the schematic |
-| Tokens whose settled tap did not move by one LSB their way, plus tap moves without a token, over one sine period | at most 0 | 0 | steps | tt | 0 | 0 | met on the schematic |
-| Largest distance between the input and the DAC level on a ramp up and down across a segment boundary | at most 2 | 2.139 | LSB | ss_hot | 1.681 | 2.139 | missed on the schematic |
-| Tokens whose settled tap did not move by one LSB their way, plus tap moves without a token, on the ramp | at most 0 | 0 | steps | tt | 0 | 0 | met on the schematic |
-| Tokens issued on the ramp less the level crossings of an ideal one-LSB-guard quantizer, in magnitude | at most 0 | 0 | tokens | tt | 0 | 0 | met on the schematic |
-| SNDR in a 20 kHz band for a full-scale 5 kHz sine, model with slow-corner block parameters | at least 40 |  | dB |  |  |  | not measured |
-| SNDR stretch goal, model | at least 46 |  | dB |  |  |  | not measured (stretch) |
-| Model token count over one sine period against the transistors' count | at most 2 |  | tokens |  |  |  | not measured |
-| Analog supply power with the input held still, stretch goal | at most 25 | 21.575 | uW | tt | 21.575 | 21.575 | met on the schematic (stretch) |
-| Self-checking logic bench around the model | at most 0 |  | failures |  |  |  | not measured |
-| Outputs that are unknown after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
-| Worst setup slack of the routed logic, slow Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed logic, slow Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup slack of the routed logic, fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed logic, fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing, DRC and antenna violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
-| Tokens issued on steps of 10 and 16 LSB landing 0.1, 0.5 and 0.9 LSB past a level, less the ideal quantizer's crossings, in magnitude | at most 0 | 4 | tokens | ss_cold | 0 | 4 | missed on the schematic |
-| Comparator decision at 2 mV overdrive from rest points one and two LSB on the far side | at most 60 | 242.8 | ns | ss_hot | 183.46 | 242.8 | missed on the schematic |
-| Holdoff from start rising to ready rising | at least 250, at most 400 | 286.27 | ns | ff_hot | 286.27 | 359.59 | met on the schematic |
-| Tap settling to half an LSB after a one-LSB move, with the comparators as the load | at most 55 | 91.962 | ns | ss_hot | 73.074 | 91.962 | missed on the schematic |
-| Tokens on a walk to the top rail and a full-span step to the bottom rail, less the ideal quantizer's crossings, in magnitude | at most 0 | 0 | tokens | tt | 0 | 0 | met on the schematic |
-| Tokens whose settled tap did not move by one LSB their way, plus tap moves without a token, on the full-span run | at most 0 | 0 | steps | tt | 0 | 0 | met on the schematic |
-| Tokens while the input is held 10 mV beyond either end of the span | at most 0 | 0 | tokens | tt | 0 | 0 | met on the schematic |
-| Code while rst_n is pulled low in the middle of a run of tokens | at least 64, at most 64 | 64 | code | tt | 64 | 64 | met on the schematic |
-| change while rst_n is pulled low in the middle of a run of tokens (1 is high) | at most 0 | 0 | level | tt | 0 | 0 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| Upper comparator input offset sigma, untrimmed, fixed-seed mismatch at typical | at most 0.6 | 0.45274 | mV | tt, sigma of 30 samples | 0.45274 | 0.45274 | met on the schematic | extracted core |
+| Lower comparator input offset sigma about its one-LSB guard, untrimmed, fixed-seed mismatch at typical | at most 0.6 | 0.46378 | mV | tt, sigma of 30 samples | 0.46378 | 0.46378 | met on the schematic | extracted core |
+| Tokens while a DC input steps through nine levels, each held 10 us after settling | at most 0 | 0 | tokens | tt | 0 | 0 | met on the schematic | extracted core, schematic string and holdoff |
+| Tokens during the nine DC holds, in each mismatch sample at typical | at most 0 | 0 | tokens | tt sample 1 | 0 | 0 | met on the schematic | extracted core, schematic string and holdoff |
+| Delay from a 2 mV overdrive crossing to the DAC tap settled within half an LSB | at most 200 | 351.6 | ns | ss_hot | 191.6 | 351.6 | missed on the schematic | extracted core, schematic string and holdoff |
+| DAC INL over all 128 codes, string with wire loads | at most 0.5 | 0.0986 | LSB | ss_cold | 0.0595 | 0.0986 | met on the schematic | schematic string, extracted core as load |
+| DAC DNL over all 128 codes, string with wire loads | at most 0.25 | 0.072 | LSB | ss_hot | 0.0645 | 0.072 | met on the schematic | schematic string, extracted core as load |
+| DAC INL over all 128 codes, in each mismatch sample at typical | at most 0.5 | 0.1738 | LSB | tt sample 3 | 0.0818 | 0.1738 | met on the schematic | schematic string, extracted core as load |
+| DAC DNL over all 128 codes, in each mismatch sample at typical | at most 0.25 | 0.0802 | LSB | tt sample 2 | 0.0652 | 0.0802 | met on the schematic | schematic string, extracted core as load |
+| Analog supply power while tracking a full-scale 5 kHz sine | at most 60 | 27.272 | uW | tt | 27.272 | 27.272 | met on the schematic | extracted core, schematic string and holdoff |
+| Largest distance between the input and the DAC level over one full-scale 5 kHz sine period | at most 2 | 1.681 | LSB | tt | 1.681 | 1.681 | met on the schematic | extracted core, schematic string and holdoff |
+| Tokens whose settled tap did not move by one LSB their way, plus tap moves without a token, over one sine period | at most 0 | 0 | steps | tt | 0 | 0 | met on the schematic | extracted core, schematic string and holdoff |
+| Largest distance between the input and the DAC level on a ramp up and down across a segment boundary | at most 2 | 1.816 | LSB | ss_hot | 1.637 | 1.816 | met on the schematic | extracted core, schematic string and holdoff |
+| Tokens whose settled tap did not move by one LSB their way, plus tap moves without a token, on the ramp | at most 0 | 0 | steps | tt | 0 | 0 | met on the schematic | extracted core, schematic string and holdoff |
+| Tokens issued on the ramp less the level crossings of an ideal one-LSB-guard quantizer, in magnitude | at most 0 | 0 | tokens | tt | 0 | 0 | met on the schematic | extracted core, schematic string and holdoff |
+| SNDR in a 20 kHz band for a full-scale 5 kHz sine, model with slow-corner block parameters | at least 40 |  | dB |  |  |  | not measured | not built |
+| SNDR stretch goal, model | at least 46 |  | dB |  |  |  | not measured (stretch) | not built |
+| Model token count over one sine period against the transistors' count | at most 2 |  | tokens |  |  |  | not measured | not built |
+| Analog supply power with the input held still, stretch goal | at most 25 | 25.315 | uW | tt | 25.315 | 25.315 | missed on the schematic (stretch) | extracted core, schematic string and holdoff |
+| Self-checking logic bench around the model | at most 0 |  | failures |  |  |  | not measured | not built |
+| Outputs that are unknown after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured | not built |
+| Worst setup slack of the routed logic, slow Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
+| Worst hold slack of the routed logic, slow Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
+| Worst setup slack of the routed logic, fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
+| Worst hold slack of the routed logic, fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
+| Routing, DRC and antenna violations of the routed logic | at most 0 |  | violations |  |  |  | not measured | not built |
+| Tokens issued on steps of 10 and 16 LSB landing 0.1, 0.5 and 0.9 LSB past a level, less the ideal quantizer's crossings, in magnitude | at most 0 | 0 | tokens | tt | 0 | 0 | met on the schematic | extracted core, schematic string and holdoff |
+| Comparator decision at 2 mV overdrive from rest points one and two LSB on the far side | at most 60 | 301.64 | ns | ss_hot | 273.34 | 301.64 | missed on the schematic | extracted core |
+| Comparator input capacitance at 1 MHz, largest of vin, vtop and vguard | at most 0.6 | 1.2021 | pF | ss_cold | 1.0261 | 1.2021 | missed on the schematic | extracted core |
+| Systematic trip of either comparator, offset plus half the hysteresis, in magnitude | at most 0.2 | 0.0459 | mV | ss_hot | 0.0244 | 0.0459 | met on the schematic | extracted core |
+| Least distance of either first stage from a false decision after the equalizer's release, referred to the input | at least 0.2 | 0.22321 | mV | ff_hot | 0.22321 | 0.31279 | met on the schematic | extracted core |
+| Least re-arm margin referred to the input, in each of 100 mismatch samples at typical | at least 0.2 | 0.16323 | mV | tt sample 3 | 0.16323 | 0.31238 | missed on the schematic | extracted core |
+| Comparator outputs asserted after the equalizer's release with the input 0.5 and 0.1 LSB inside the window | at most 0 | 0 | assertions | tt | 0 | 0 | met on the schematic | extracted core |
+| Outputs asserted after the equalizer's release, in each of 100 mismatch samples at typical | at most 0 | 0 | assertions | tt sample 1 | 0 | 0 | met on the schematic | extracted core |
+| Holdoff from start rising to ready rising | at least 250, at most 400 | 286.27 | ns | ff_hot | 286.27 | 359.59 | met on the schematic | schematic |
+| Tap settling to half an LSB after a one-LSB move, with the comparators as the load | at most 55 | 87.942 | ns | ss_hot | 63.031 | 87.942 | missed on the schematic | schematic string, extracted core as load |
+| Largest error of the guard (vbot - vguard) against one LSB over all codes, in percent of an LSB | at most 3 | 2.047 | % | ss_hot | 0.6044 | 2.047 | met on the schematic | schematic string, extracted core as load |
+| Least time from the code outputs settled to change rising, at the ports | at least 2 | 2.514 | ns | ff_hot | 2.514 | 3.358 | met on the schematic | extracted core, schematic string and holdoff |
+| Tokens on a walk to the top rail and a full-span step to the bottom rail, less the ideal quantizer's crossings, in magnitude | at most 0 | 0 | tokens | tt | 0 | 0 | met on the schematic | extracted core, schematic string and holdoff |
+| Tokens whose settled tap did not move by one LSB their way, plus tap moves without a token, on the full-span run | at most 0 | 2 | steps | tt | 2 | 2 | missed on the schematic | extracted core, schematic string and holdoff |
+| Tokens while the input is held 10 mV beyond either end of the span | at most 0 | 0 | tokens | tt | 0 | 0 | met on the schematic | extracted core, schematic string and holdoff |
+| Code while rst_n is pulled low in the middle of a run of tokens | at least 64, at most 64 | 64 | code | tt | 64 | 64 | met on the schematic | extracted core, schematic string and holdoff |
+| change while rst_n is pulled low in the middle of a run of tokens (1 is high) | at most 0 | 0 | level | tt | 0 | 0 | met on the schematic | extracted core, schematic string and holdoff |
+| Upper comparator input offset sigma on the extracted core, untrimmed, fixed-seed mismatch at typical | at most 0.6 | 0.45279 | mV | tt, sigma of 30 samples | 0.45279 | 0.45279 | met | extracted core |
+| Lower comparator input offset sigma about its one-LSB guard on the extracted core, untrimmed, fixed-seed mismatch at typical | at most 0.6 | 0.46484 | mV | tt, sigma of 30 samples | 0.46484 | 0.46484 | met | extracted core |
+
+The run took 89 minutes on 8 cores, against the 30 minutes that CI
+aims at (`ci_time` in `signoff/pending`). The minutes of each bench's runs,
+from `tclsh scripts/run_times.tcl build/signoff/bootick` on that run (wall
+clock of single-threaded runs, eight at a time on eight cores, with one
+further niced single-bench run on the machine):
+
+| Bench | Runs | Minutes, all runs | Minutes, longest run |
+|---|---|---|---|
+| comparator | 4 | 8.2 | 2.1 |
+| dac | 14 | 46.2 | 4.0 |
+| delay | 4 | 35.2 | 10.8 |
+| hold | 14 | 284.9 | 21.8 |
+| holdoff | 4 | 1.4 | 0.4 |
+| offset | 34 | 10.4 | 0.4 |
+| ramp | 4 | 36.1 | 9.6 |
+| rearm | 104 | 17.7 | 0.3 |
+| sine | 1 | 29.4 | 29.4 |
+| span | 1 | 19.6 | 19.6 |
+| step | 4 | 74.8 | 19.7 |
+| all | | 563.9 | |
 
 ## Sign-off
 
@@ -101,31 +156,41 @@ The project is signed off by `signoff`, the sign-off command installed on
 this machine (`signoff help`). It is a tool the project needs, and its last
 line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that every failing item is listed, with its reason, in `signoff/pending`,
-which CI prints. The configuration is `signoff/bootick.toml`. It includes
-`signoff/bootick.limits.toml`, an unchanged copy of the locked corners and
-rows of the specification.
+which CI prints. There are two configurations:
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| `signoff/bootick.toml` | models | every row of the specification and the project's own rows, on benches of the whole circuit and its blocks at four corners, with the comparator core extracted from its layout; it includes `signoff/bootick.limits.toml` |
+| `signoff/core.toml` | analog | the drawn comparator core: DRC, LVS, extraction and the offset rows on the extracted core; it includes `signoff/core.limits.toml` |
+
+Both limits files are unchanged copies of the locked corners and rows.
 
 ## Use
 
 Two commands set up and test everything on a fresh machine with the tools
-of its image (ngspice with d_cosim, Verilator, Tcl, signoff):
+of its image (ngspice with d_cosim, Verilator, Magic, netgen, KLayout, Tcl,
+signoff):
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the logic, runs the sine bench at tt and writes `doc/sine_tt.png`, the input against the DAC level (needs gnuplot: `apt-get install gnuplot-nox`) |
-| `make test` | builds the logic, runs `signoff run signoff/bootick.toml` whole, prints `signoff/pending`, then runs the unit tests of the measurement scripts; `.ci/run` calls it |
+| `make sim` | builds the logic and the layout, runs the sine bench at tt and writes `doc/sine_tt.png`, the input against the DAC level; it installs gnuplot (`gnuplot-nox`) when the machine has none |
+| `make test` | builds the logic and the layout, runs `signoff run` whole on both configurations, prints `signoff/pending`, then runs the unit tests of the measurement scripts; `.ci/run` calls it |
 
-`make unit` runs the unit tests alone and `make stimuli` rewrites the
-generated bench inputs.
+Other targets: `make layout` builds the core's GDS under `build/layout/`,
+`make layout-plot` draws `doc/comparator_core.png` from it, `make crossings`
+runs each block bench at the corner crossings and writes
+`doc/crossings.rst`, `make unit` runs the unit tests alone and `make
+stimuli` rewrites the generated bench inputs.
 
 ## Layout of the repository
 
 | Folder | Content |
 |---|---|
-| `cells/` | one hand-written SPICE subcircuit a block, and the top `bootick.spice` |
+| `cells/` | one hand-written SPICE subcircuit a block (`bias`, `comparator`, `comparator_core`, `dac`, `holdoff`), and the top `bootick.spice` |
+| `layout/` | the Magic Tcl script of the comparator core |
 | `rtl/` | the logic in SystemVerilog, and the d_cosim wrapper |
-| `benches/` | ngspice testbenches, and `stimuli/` (generated by `scripts/stimuli.tcl`) |
-| `scripts/` | Tcl measurement, stimulus and plot scripts |
-| `signoff/` | signoff configuration, locked limits and the pending list |
-| `tests/` | unit tests of the scripts, with their inputs in `tests/cases/` |
-| `doc/` | datasheet, design review, design notes and plots |
+| `benches/` | ngspice testbenches, `stimuli/` (generated by `scripts/stimuli.tcl`) and the crossings configuration |
+| `scripts/` | Tcl measurement, stimulus, run-time, crossing and plot scripts |
+| `signoff/` | signoff configurations, locked limits and the pending list |
+| `tests/` | unit tests of the scripts, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | datasheet, design review, design notes, crossings and plots |
