@@ -52,7 +52,9 @@ slow for the delay row. On nine DC levels it issues no token at any corner
 or in any of 10 mismatch samples. Over one period of a full-scale 5 kHz sine
 at tt it issues 246 tokens against the 247 crossings of an ideal
 one-LSB-guard quantizer, tracks within 1.68 LSB and draws 27.3 uW from vdda.
-Ramps, steps and resets hold their invariants at every corner. The delay
+Ramps, steps and resets hold their invariants at every corner. On the
+full-span run the tap still carries a kick from the 0.2 V input step 250 ns
+after two of the first tokens, which counts as two step errors. The delay
 from a 2 mV overdrive crossing to the settled tap is 192 to 352 ns against
 200 ns, because the extracted comparators decide in 273 to 302 ns against a
 60 ns budget and the taps settle in 63 to 88 ns against 55 ns. The string
