@@ -25,11 +25,11 @@ $(COSIM): $(RTL)
 
 layout: $(LAYOUT)
 
+# magic exits 0 after a script error, so the GDS itself is the proof of a build
 $(LAYOUT): layout/comparator_core.tcl
 	rm -rf build/layout && mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator_core.tcl < /dev/null > build/layout/magic.log 2>&1 \
 	  || { tail -n 30 build/layout/magic.log; exit 1; }
-	@# magic exits 0 after a script error, so the GDS itself is the proof of a build
 	test -f $(LAYOUT) || { tail -n 30 build/layout/magic.log; exit 1; }
 
 # the layout picture in the datasheet, drawn by KLayout from the built GDS

@@ -50,10 +50,16 @@ proc crossings::read_rows {paths} {
 }
 
 # "bench corner: a=1, b=2" from signoff sim, as a dict
+# signoff sim's summary line ends with "and N more" when it holds more
+# figures than it prints, which is recorded as the figure left_out = N
 proc crossings::parse_figures {output bench corner} {
   set figures [dict create]
   foreach line [split $output \n] {
     if {[regexp "^$bench $corner: (.*)\$" $line -> list]} {
+      if {[regexp {\s+and (\d+) more\s*$} $list -> count]} {
+        regsub {\s+and \d+ more\s*$} $list {} list
+        dict set figures left_out $count
+      }
       foreach pair [split $list ,] {
         if {[regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value]} {
           dict set figures $name $value

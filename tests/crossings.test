@@ -19,6 +19,11 @@ test figures-known-answer {the bench's line at its corner is read, others are no
   crossings::parse_figures $output holdoff ss_res_low
 } -result {holdoff_ns 355.5 ready_low_ns 4}
 
+test figures-left-out {a summary line cut short records how many figures it left out} -body {
+  set output "rearm tt: t_up=1.6e-05, inc_d=6.9e-06 and 8 more"
+  crossings::parse_figures $output rearm tt
+} -result {left_out 8 t_up 1.6e-05 inc_d 6.9e-06}
+
 test judge-range {a value below min or above max is missed, inside is met} -body {
   set rows [dict create holdoff.holdoff_ns {250 400} comparator.decision_ns {{} 60}]
   list [crossings::judge $rows holdoff holdoff_ns 249] [crossings::judge $rows holdoff holdoff_ns 401] \
