@@ -5,9 +5,9 @@
 .param lsb=3.125m vrefl_level=0.2 vrefh_level=0.6
 .param tack_fast=1n tack_slow=50n
 * input noise: the comparators' input noise estimated from .noise by the
-* offset bench on the schematic core with the second stage at w=6 l=1
-* (signoff sim signoff/bootick.toml offset, noise_uv = 98 at tt, 70 at
-* ss_cold, 117 at ss_hot and 137 at ff_hot), rounded up and chosen by the
+* offset bench on the extracted core with the 6 uA first stage
+* (signoff sim signoff/bootick.toml offset, noise_uv = 96 at tt, 77 at
+* ss_cold, 106 at ss_hot and 121 at ff_hot), rounded up and chosen by the
 * corner's temperature and supply, held for 100 ns a sample, about the first
 * stage's bandwidth
 .param noise_step=100n
@@ -31,7 +31,7 @@ rbias_out vdda ibias 100meg
 * seeded gaussian samples; they start 7.3 ns late because a noise breakpoint
 * that falls on a stimulus breakpoint stops the transient with "timestep too small"
 vnoise_unit noise_unit 0 trrandom(2 {noise_step} 7.3n 1 0)
-bnoise signal noisy v = v(noise_unit) * (temper < 0 ? 70u : (temper > 50 ? ({vdd} > 1.9 ? 140u : 120u) : 100u))
+bnoise signal noisy v = v(noise_unit) * (temper < 0 ? 80u : (temper > 50 ? ({vdd} > 1.9 ? 140u : 120u) : 100u))
 rsource noisy vin 10k
 
 * acknowledge responder, four-phase, 1 ns or 50 ns as ack_select_unit says

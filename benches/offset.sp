@@ -2,9 +2,12 @@ bootick comparator offset, hysteresis, noise and idle current
 .include cells/bias.spice
 .include cells/comparator.spice
 .include cells/comparator_core.spice
-.param lsb=3.125m rtap=94k span=1.5m
+.param lsb=3.125m rtap=94k span=3m
+* the ramps reach 3 mV each side of a tap, six offset sigmas, because a sample 1.46 mV off once
+* left a ramp of 1.5 mV without a release; they still run at 20 uV/us, since the decision lag
+* at a faster ramp moved the trips
 .param vtop_dc={0.4+lsb} vguard_dc={0.4-lsb}
-.param t0=5u tramp=150u
+.param t0=5u tramp=300u
 
 * supplies, bias from its own bench supply so it stays out of i(vdda)
 vdda vdda 0 {vdd}
@@ -39,7 +42,7 @@ cw_dec dec 0 5f
 
 .control
 save v(vin) v(vtop) v(vguard) v(inc) v(dec) v(vdda) i(vdda)
-tran 100n 610u
+tran 100n 1210u
 let half = v(vdda)[0] / 2
 let vtop_dc = v(vtop)[0]
 let vguard_dc = v(vguard)[0]

@@ -116,6 +116,47 @@ Re-arm trip measured on too fast a ramp
    re-arm margin at tt from 0.219 to 0.178 mV on the same netlist. The ramps
    now last 60 us (0.1 mV/us).
 
+Third cut: a faster first stage and cross-coupled caps
+   The extracted core decided in 273 to 302 ns. The entries below were met
+   while taking it to the present sizes, in short decks of one decision and
+   in ``signoff sim`` runs of the offset, comparator, re-arm and delay
+   benches, schematic first and then on the extracted core.
+
+Extraction doubled every stage
+   On the extracted core each first-stage output carries about 53 fF of
+   wiring and the common-source output about 20 fF, so the stages that the
+   schematic timed at 40 and 55 ns took 73 and 88 ns. The first stage now
+   runs on 6 uA (tail w=6) with w=3 loads and gain resistors of l=120, for a
+   gain near 11 with about half the output time constant, and the second
+   stage on 3.75 uA with a w=4 l=1 pair that loads the outputs less.
+
+Far tap kicked through the cascode sources
+   A native cascode in weak inversion follows its current, so an 8 mV input
+   step moves the cascode sources by 4 to 10 mV, and the pair's gate-drain
+   capacitance carries that onto the other tap behind 94 kOhm. The overdrive
+   then stayed near 1 mV of the 2 mV for 100 ns. Two MIM capacitors, each
+   from one input to the opposite cascode source, cancel part of it: 200 fF
+   cut the decision at ss_hot from 85 to 71 ns on the schematic. On the
+   extracted core 100 fF left the far tap ringing at about 0.8 MHz with
+   growing amplitude while the input sat 50 uV from the trip at ss_hot, so
+   the caps are 50 fF.
+
+Stronger output inverter moved the trip
+   An inverter pfet of w=0.84 l=1 over a starve device of w=4 gained about
+   40 ns but put the inverter's threshold near the balanced second stage's
+   output. The systematic trip reached 0.27 mV at ff_hot against 0.2 mV, and
+   the offset bench's hold point, 50 uV inside the measured trip, read as
+   asserted at ss_hot and ff_hot. The pfet is w=0.84 l=2 over the original
+   starve device (w=2), a trip of 0.16 mV at ff_hot on the extracted core.
+
+Offset ramp too narrow for the smaller pair
+   With 540 um2 a side one of 30 samples was 1.46 mV off, beyond the 1.5 mV
+   ramp, and gave no release point, so the sigma could not be taken. The
+   offset bench ramps 3 mV each side at the same 20 uV/us. Widened first at
+   the old duration, the faster ramp moved the measured trips by up to
+   0.1 mV, which is the lag at small overdrive already noted for the re-arm
+   bench.
+
 Attempts on the decision time
    Three comparator designs have been measured against the 60 ns decision
    budget and the 200 ns delay row. They are the attempt records of the

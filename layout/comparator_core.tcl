@@ -1,22 +1,23 @@
 # device sizes (um): w and l, l and legs of a res_high_po, or the side of a mim square
 array set size {
-    pair        {90 0.9}    pair_count   8
+    pair        {75 0.9}    pair_count   8
     cascode     {20 0.9}
-    tail        {4 4}       tail_count   8
-    load        {2 20}      load_count   6
-    gain        {250 4}
+    tail        {6 4}       tail_count   8
+    load        {3 20}      load_count   6
+    gain        {120 4}
     diode       {40 1}
     local_res   {200 4}
     local_cap   20
     tail_cap    70
+    neutral     5
     eq          {1 0.15}
     startb_p    {0.84 0.15}
     startb_n    {0.42 0.15}
-    tail2_count 4
-    in2         {6 1}
+    tail2_count 5
+    in2         {4 1}
     load2       {6 2}
     clamp       {1 0.15}
-    inv_p       {0.84 3}
+    inv_p       {0.84 2}
     inv_n       {1 0.15}
     inv_starve  {2 4}
     fb          {0.42 0.15}
@@ -726,6 +727,8 @@ proc comparator {prefix inp inn start out vbn vbp vcas} {
     for {set i 0} {$i < $size(tail_count)} {incr i} {
         lappend north [fet ${p}tail$i n tail [list $tail $vbn_local vssa vssa]]
     }
+    lappend north | {*}[cap ${p}cn_p neutral [list $inp $dn]]
+    lappend north {*}[cap ${p}cn_n neutral [list $inn $dp]]
     lappend segments [list $south $north]
 
     # equalizer, second stage, starved inverter and output in one row, so that their nets need no
