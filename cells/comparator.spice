@@ -7,35 +7,35 @@ xrbp vbp vbp_local vssa sky130_fd_pr__res_high_po_0p35 l=200
 xcbp vbp_local vdda sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * tail
-xtail0 tail vbn_local vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 uA in all
-xtail1 tail vbn_local vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xtail2 tail vbn_local vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xtail3 tail vbn_local vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xtail4 tail vbn_local vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xtail5 tail vbn_local vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xtail6 tail vbn_local vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xtail7 tail vbn_local vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtail0 tail vbn_local vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 uA in all
+xtail1 tail vbn_local vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail2 tail vbn_local vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail3 tail vbn_local vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail4 tail vbn_local vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail5 tail vbn_local vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail6 tail vbn_local vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail7 tail vbn_local vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xctail tail vssa sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ holds the tail through an input step to cut the kick on the other tap
 
 * input pair, common centroid
-xpair_p0 dp inp tail vssa sky130_fd_pr__nfet_03v3_nvt w=75 l=0.9 ad=21.75 as=21.75 pd=150.58 ps=150.58 $ 540 um2 a side, offset sigma near 0.5 mV
-xpair_n0 dn inn tail vssa sky130_fd_pr__nfet_03v3_nvt w=75 l=0.9 ad=21.75 as=21.75 pd=150.58 ps=150.58
-xpair_n1 dn inn tail vssa sky130_fd_pr__nfet_03v3_nvt w=75 l=0.9 ad=21.75 as=21.75 pd=150.58 ps=150.58
-xpair_p1 dp inp tail vssa sky130_fd_pr__nfet_03v3_nvt w=75 l=0.9 ad=21.75 as=21.75 pd=150.58 ps=150.58
-xpair_p2 dp inp tail vssa sky130_fd_pr__nfet_03v3_nvt w=75 l=0.9 ad=21.75 as=21.75 pd=150.58 ps=150.58
-xpair_n2 dn inn tail vssa sky130_fd_pr__nfet_03v3_nvt w=75 l=0.9 ad=21.75 as=21.75 pd=150.58 ps=150.58
-xpair_n3 dn inn tail vssa sky130_fd_pr__nfet_03v3_nvt w=75 l=0.9 ad=21.75 as=21.75 pd=150.58 ps=150.58
-xpair_p3 dp inp tail vssa sky130_fd_pr__nfet_03v3_nvt w=75 l=0.9 ad=21.75 as=21.75 pd=150.58 ps=150.58
-xpair_p4 dp inp tail vssa sky130_fd_pr__nfet_03v3_nvt w=75 l=0.9 ad=21.75 as=21.75 pd=150.58 ps=150.58
-xpair_n4 dn inn tail vssa sky130_fd_pr__nfet_03v3_nvt w=75 l=0.9 ad=21.75 as=21.75 pd=150.58 ps=150.58
-xpair_n5 dn inn tail vssa sky130_fd_pr__nfet_03v3_nvt w=75 l=0.9 ad=21.75 as=21.75 pd=150.58 ps=150.58
-xpair_p5 dp inp tail vssa sky130_fd_pr__nfet_03v3_nvt w=75 l=0.9 ad=21.75 as=21.75 pd=150.58 ps=150.58
-xpair_p6 dp inp tail vssa sky130_fd_pr__nfet_03v3_nvt w=75 l=0.9 ad=21.75 as=21.75 pd=150.58 ps=150.58
-xpair_n6 dn inn tail vssa sky130_fd_pr__nfet_03v3_nvt w=75 l=0.9 ad=21.75 as=21.75 pd=150.58 ps=150.58
-xpair_n7 dn inn tail vssa sky130_fd_pr__nfet_03v3_nvt w=75 l=0.9 ad=21.75 as=21.75 pd=150.58 ps=150.58
-xpair_p7 dp inp tail vssa sky130_fd_pr__nfet_03v3_nvt w=75 l=0.9 ad=21.75 as=21.75 pd=150.58 ps=150.58
-xpair_dummy0 tail vssa tail vssa sky130_fd_pr__nfet_03v3_nvt w=75 l=0.9 ad=21.75 as=21.75 pd=150.58 ps=150.58 $ row ends
-xpair_dummy1 tail vssa tail vssa sky130_fd_pr__nfet_03v3_nvt w=75 l=0.9 ad=21.75 as=21.75 pd=150.58 ps=150.58
+xpair_p0 dp inp tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ 648 um2 a side for the offset row
+xpair_n0 dn inn tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xpair_n1 dn inn tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xpair_p1 dp inp tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xpair_p2 dp inp tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xpair_n2 dn inn tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xpair_n3 dn inn tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xpair_p3 dp inp tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xpair_p4 dp inp tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xpair_n4 dn inn tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xpair_n5 dn inn tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xpair_p5 dp inp tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xpair_p6 dp inp tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xpair_n6 dn inn tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xpair_n7 dn inn tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xpair_p7 dp inp tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xpair_dummy0 tail vssa tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ row ends
+xpair_dummy1 tail vssa tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
 
 * neutralization
 * a step on one input moves the cascode sources by several mV in weak inversion, and the pair's
@@ -48,21 +48,21 @@ xcas_p o_p vcas dp vssa sky130_fd_pr__nfet_03v3_nvt w=20 l=0.9 ad=5.8 as=5.8 pd=
 xcas_n o_n vcas dn vssa sky130_fd_pr__nfet_03v3_nvt w=20 l=0.9 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * lvt mirror load
-xload_p0 o_p vbp_local vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ long to keep their mismatch small against the pair's gm
-xload_p1 o_p vbp_local vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xload_p2 o_p vbp_local vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xload_p3 o_p vbp_local vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xload_p4 o_p vbp_local vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xload_p5 o_p vbp_local vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xload_n0 o_n vbp_local vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xload_n1 o_n vbp_local vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xload_n2 o_n vbp_local vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xload_n3 o_n vbp_local vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xload_n4 o_n vbp_local vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xload_n5 o_n vbp_local vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xload_p0 o_p vbp_local vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ long to keep their mismatch small against the pair's gm
+xload_p1 o_p vbp_local vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xload_p2 o_p vbp_local vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xload_p3 o_p vbp_local vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xload_p4 o_p vbp_local vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xload_p5 o_p vbp_local vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xload_n0 o_n vbp_local vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xload_n1 o_n vbp_local vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xload_n2 o_n vbp_local vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xload_n3 o_n vbp_local vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xload_n4 o_n vbp_local vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xload_n5 o_n vbp_local vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * gain resistors and common-mode diode
-xrgain_p o_p cm vssa sky130_fd_pr__res_high_po_0p35 l=120 $ first-stage gain near 10, no current at balance
+xrgain_p o_p cm vssa sky130_fd_pr__res_high_po_0p35 l=120 $ first-stage gain near 14
 xrgain_n o_n cm vssa sky130_fd_pr__res_high_po_0p35 l=120
 xdiode cm cm vdda vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion keeps the outputs high enough for the stack at 1.62 V
 
@@ -77,8 +77,8 @@ xtail2_1 tail2 vbn_local vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.
 xtail2_2 tail2 vbn_local vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xtail2_3 tail2 vbn_local vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xtail2_4 tail2 vbn_local vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xin2_p rd o_p tail2 vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small gate load on the first-stage output
-xin2_n cs o_n tail2 vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xin2_p rd o_p tail2 vssa sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gate load on the first-stage output, area for the offset row
+xin2_n cs o_n tail2 vssa sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xload2_d rd rd vdda vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xload2_m cs rd vdda vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xclamp cs startb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds cs deasserted while xin2_n keeps its current and tail2 stays put

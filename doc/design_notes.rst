@@ -126,9 +126,9 @@ Extraction doubled every stage
    On the extracted core each first-stage output carries about 53 fF of
    wiring and the common-source output about 20 fF, so the stages that the
    schematic timed at 40 and 55 ns took 73 and 88 ns. The first stage now
-   runs on 6 uA (tail w=6) with w=3 loads and gain resistors of l=120, for a
-   gain near 11 with about half the output time constant, and the second
-   stage on 3.75 uA with a w=4 l=1 pair that loads the outputs less.
+   runs on 8 uA (tail w=8) with w=5 loads and gain resistors of l=120, for a
+   gain near 14 with about half the output time constant, and the second
+   stage on 3.75 uA.
 
 Far tap kicked through the cascode sources
    A native cascode in weak inversion follows its current, so an 8 mV input
@@ -136,31 +136,49 @@ Far tap kicked through the cascode sources
    capacitance carries that onto the other tap behind 94 kOhm. The overdrive
    then stayed near 1 mV of the 2 mV for 100 ns. Two MIM capacitors, each
    from one input to the opposite cascode source, cancel part of it: 200 fF
-   cut the decision at ss_hot from 85 to 71 ns on the schematic. On the
-   extracted core 100 fF left the far tap ringing at about 0.8 MHz with
-   growing amplitude while the input sat 50 uV from the trip at ss_hot, so
-   the caps are 50 fF.
+   cut the decision at ss_hot from 85 to 71 ns on the schematic. With
+   100 fF the offset bench's hold point, 50 uV inside the measured trip, read
+   as asserted at ss_hot and ff_hot on the schematic, and on the extracted
+   core at ss_hot the far tap rang at about 0.8 MHz with growing amplitude
+   there. The caps are 50 fF, which passed at both corners.
 
 Stronger output inverter moved the trip
-   An inverter pfet of w=0.84 l=1 over a starve device of w=4 gained about
-   40 ns but put the inverter's threshold near the balanced second stage's
-   output. The systematic trip reached 0.27 mV at ff_hot against 0.2 mV, and
-   the offset bench's hold point, 50 uV inside the measured trip, read as
-   asserted at ss_hot and ff_hot. The pfet is w=0.84 l=2 over the original
-   starve device (w=2), a trip of 0.16 mV at ff_hot on the extracted core.
+   An inverter pfet of w=0.84 l=1 over a starve device of w=4, with 100 fF
+   cross-coupled caps, decided in 128 to 137 ns on the extracted core, 40 ns
+   sooner than the l=3 pfet with 50 fF, but put the inverter's threshold
+   near the balanced second stage's output. The systematic trip reached
+   0.27 mV at ff_hot against 0.2 mV, and the hold point read as asserted at
+   ss_hot and ff_hot. The pfet is w=0.84 l=2 over the original starve device
+   (w=2), a trip of 0.16 mV at ff_hot on the extracted core of commit
+   c8469a3.
 
 Offset ramp too narrow for the smaller pair
    With 540 um2 a side one of 30 samples was 1.46 mV off, beyond the 1.5 mV
    ramp, and gave no release point, so the sigma could not be taken. The
-   offset bench ramps 3 mV each side at the same 20 uV/us. Widened first at
-   the old duration, the faster ramp moved the measured trips by up to
-   0.1 mV, which is the lag at small overdrive already noted for the re-arm
-   bench.
+   offset bench ramps 3 mV each side at the same 20 uV/us. The first
+   widening kept the old duration and ran at 40 uV/us, and was undone
+   because trips measured on a faster ramp carry the decision lag, as noted
+   for the re-arm bench.
+
+Smaller pair missed the offset row
+   With 540 um2 a side, a w=4 l=1 second-stage pair and a first-stage gain
+   of 11, the extracted core's offset sigma was 0.68 and 0.71 mV over 30
+   samples (``signoff run signoff/core.toml`` on commit c8469a3). The pair
+   alone gives 8.2 mV um x 1.41 / 23.2 um = 0.50 mV, which leaves too little
+   for the rest. 648 um2 a side, a w=6 l=1 second-stage pair and a gain near
+   14 give 0.49 and 0.56 mV on the schematic.
+
+Headroom lost at ss_cold
+   With the 8 uA tail and w=4 loads, 1 uA through each gain resistor and
+   2 uA in the common-mode diode put the first-stage outputs at 0.77 V at
+   ss_cold, the native cascodes in triode and the second stage's tail at
+   87 mV, and the delay reached 310 ns there. Loads of w=5 carry 3.75 of the
+   4 uA a side, and the outputs sit at 0.88 V at ss_cold.
 
 Attempts on the decision time
-   Three comparator designs have been measured against the 60 ns decision
+   Four comparator designs have been measured against the 60 ns decision
    budget and the 200 ns delay row. They are the attempt records of the
-   ``comparator_decision`` and ``delay`` rows.
+   ``comparator_decision`` row, and the fourth meets the delay row.
 
    1. The first cut (two cells with the guard in the lower pair's width
       ratio, mirror load with 650 kOhm of gain resistance, 1 uA second
@@ -173,15 +191,21 @@ Attempts on the decision time
       schematic, ``signoff sim signoff/bootick.toml comparator`` at each
       corner on commit 4f11ae9; delay 157 to 221 ns at tt on the schematic.
    3. The same with a w=6 l=1 second stage and a w=6 l=2 mirror: decision
-      152 to 172 ns on the schematic, 273 ns at tt on the extracted core
-      after the layout's start line was moved (commit 3727e4e). The delay
-      on the extracted core at every corner is in the README.
+      152 to 172 ns on the schematic, 273 to 302 ns on the extracted core,
+      and delay 192 to 352 ns on the extracted core, in the signoff run of
+      commit ffd5269.
+   4. 540 um2 pair, 6 uA first stage with a gain near 11, 3.75 uA second
+      stage with a w=4 l=1 pair, 50 fF cross-coupled caps from each input to
+      the opposite cascode source, w=0.84 l=2 inverter pfet (commit c8469a3):
+      decision 153 to 162 ns and delay 119 to 192 ns over the four corners
+      on the extracted core, ``signoff sim signoff/bootick.toml comparator
+      delay`` at each corner.
 
-   What is left is structural: the kick of the far tap through the pair's
-   tail, and the common-source output's swing of about 0.75 V on about
-   0.3 uA. A bounded second-stage swing, a tail that holds still without
-   storing charge, or a pair with less gate capacitance against the taps
-   are the next designs to try.
+   What is left of the decision time is the first stage's output on about
+   110 fF (half of it wiring) and the slow approach of the common-source
+   output to an inverter threshold that must stay below the balanced
+   second stage's output. A second gain stage between the two, or a shorter
+   layout for the first-stage outputs, are the next designs to try.
 
 String
 ------

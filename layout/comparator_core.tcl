@@ -1,9 +1,9 @@
 # device sizes (um): w and l, l and legs of a res_high_po, or the side of a mim square
 array set size {
-    pair        {75 0.9}    pair_count   8
+    pair        {90 0.9}    pair_count   8
     cascode     {20 0.9}
-    tail        {6 4}       tail_count   8
-    load        {3 20}      load_count   6
+    tail        {8 4}       tail_count   8
+    load        {5 20}      load_count   6
     gain        {120 4}
     diode       {40 1}
     local_res   {200 4}
@@ -13,8 +13,8 @@ array set size {
     eq          {1 0.15}
     startb_p    {0.84 0.15}
     startb_n    {0.42 0.15}
-    tail2_count 5
-    in2         {4 1}
+    tail2       {6 4}       tail2_count  5
+    in2         {6 1}
     load2       {6 2}
     clamp       {1 0.15}
     inv_p       {0.84 2}
@@ -737,7 +737,7 @@ proc comparator {prefix inp inn start out vbn vbp vcas} {
     set south [list [low_gate_fet ${p}eq p eq [list $o_p $startb $o_n vdda]] |]
     lappend south [fet ${p}in2_p n in2 [list $rd $o_p $tail2 vssa]]
     for {set j 0} {$j < $size(tail2_count)} {incr j} {
-        lappend south [fet ${p}tail2_$j n tail [list $tail2 $vbn_local vssa vssa]]
+        lappend south [fet ${p}tail2_$j n tail2 [list $tail2 $vbn_local vssa vssa]]
     }
     lappend south [fet ${p}in2_n n in2 [list $cs $o_n $tail2 vssa]] |
     lappend south [fet ${p}load2_d plvt load2 [list $rd $rd vdda vdda]]
