@@ -18,29 +18,29 @@ xtail7 tail vbn_local vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 
 xctail tail vssa sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ holds the tail through an input step to cut the kick on the other tap
 
 * input pair, common centroid
-xpair_p0 dp inp tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ 648 um2 a side for the offset row
-xpair_n0 dn inn tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xpair_n1 dn inn tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xpair_p1 dp inp tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xpair_p2 dp inp tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xpair_n2 dn inn tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xpair_n3 dn inn tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xpair_p3 dp inp tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xpair_p4 dp inp tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xpair_n4 dn inn tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xpair_n5 dn inn tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xpair_p5 dp inp tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xpair_p6 dp inp tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xpair_n6 dn inn tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xpair_n7 dn inn tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xpair_p7 dp inp tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xpair_dummy0 tail vssa tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ row ends
-xpair_dummy1 tail vssa tail vssa sky130_fd_pr__nfet_03v3_nvt w=90 l=0.9 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xpair_p0 dp inp tail vssa sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 ad=29 as=29 pd=200.58 ps=200.58 $ 720 um2 a side for the offset row
+xpair_n0 dn inn tail vssa sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 ad=29 as=29 pd=200.58 ps=200.58
+xpair_n1 dn inn tail vssa sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 ad=29 as=29 pd=200.58 ps=200.58
+xpair_p1 dp inp tail vssa sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 ad=29 as=29 pd=200.58 ps=200.58
+xpair_p2 dp inp tail vssa sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 ad=29 as=29 pd=200.58 ps=200.58
+xpair_n2 dn inn tail vssa sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 ad=29 as=29 pd=200.58 ps=200.58
+xpair_n3 dn inn tail vssa sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 ad=29 as=29 pd=200.58 ps=200.58
+xpair_p3 dp inp tail vssa sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 ad=29 as=29 pd=200.58 ps=200.58
+xpair_p4 dp inp tail vssa sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 ad=29 as=29 pd=200.58 ps=200.58
+xpair_n4 dn inn tail vssa sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 ad=29 as=29 pd=200.58 ps=200.58
+xpair_n5 dn inn tail vssa sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 ad=29 as=29 pd=200.58 ps=200.58
+xpair_p5 dp inp tail vssa sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 ad=29 as=29 pd=200.58 ps=200.58
+xpair_p6 dp inp tail vssa sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 ad=29 as=29 pd=200.58 ps=200.58
+xpair_n6 dn inn tail vssa sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 ad=29 as=29 pd=200.58 ps=200.58
+xpair_n7 dn inn tail vssa sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 ad=29 as=29 pd=200.58 ps=200.58
+xpair_p7 dp inp tail vssa sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 ad=29 as=29 pd=200.58 ps=200.58
+xpair_dummy0 tail vssa tail vssa sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 ad=29 as=29 pd=200.58 ps=200.58 $ row ends
+xpair_dummy1 tail vssa tail vssa sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 ad=29 as=29 pd=200.58 ps=200.58
 
 * neutralization
 * a step on one input moves the cascode sources by several mV in weak inversion, and the pair's
 * gate-drain capacitance carried that onto the other tap behind the string; each cap crosses it back
-xcn_p inp dn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ top plate on the input, about 50 fF; 100 fF set up a 1 MHz ring near the trip
+xcn_p inp dn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ top plate on the input, about 50 fF; 110 fF decided sooner but slowed the taps' settling
 xcn_n inn dp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * native cascodes
@@ -62,8 +62,8 @@ xload_n4 o_n vbp_local vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as
 xload_n5 o_n vbp_local vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * gain resistors and common-mode diode
-xrgain_p o_p cm vssa sky130_fd_pr__res_high_po_0p35 l=120 $ first-stage gain near 14
-xrgain_n o_n cm vssa sky130_fd_pr__res_high_po_0p35 l=120
+xrgain_p o_p cm vssa sky130_fd_pr__res_high_po_0p35 l=100 $ first-stage gain near 12
+xrgain_n o_n cm vssa sky130_fd_pr__res_high_po_0p35 l=100
 xdiode cm cm vdda vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion keeps the outputs high enough for the stack at 1.62 V
 
 * equalizer

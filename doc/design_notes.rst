@@ -126,8 +126,8 @@ Extraction doubled every stage
    On the extracted core each first-stage output carries about 53 fF of
    wiring and the common-source output about 20 fF, so the stages that the
    schematic timed at 40 and 55 ns took 73 and 88 ns. The first stage now
-   runs on 8 uA (tail w=8) with w=5 loads and gain resistors of l=120, for a
-   gain near 14 with about half the output time constant, and the second
+   runs on 8 uA (tail w=8) with w=5 loads and gain resistors of l=100, for a
+   gain near 12 with about half the output time constant, and the second
    stage on 3.75 uA.
 
 Far tap kicked through the cascode sources
@@ -140,7 +140,10 @@ Far tap kicked through the cascode sources
    100 fF the offset bench's hold point, 50 uV inside the measured trip, read
    as asserted at ss_hot and ff_hot on the schematic, and on the extracted
    core at ss_hot the far tap rang at about 0.8 MHz with growing amplitude
-   there. The caps are 50 fF, which passed at both corners.
+   there. The caps are 50 fF. Beside the final 720 um2 pair, 110 fF cut the
+   extracted decision at ss_hot from 183 to 169 ns, but the delay there
+   rose from 209 to 212 ns, because the caps also slow the taps after each
+   move.
 
 Stronger output inverter moved the trip
    An inverter pfet of w=0.84 l=1 over a starve device of w=4, with 100 fF
@@ -166,7 +169,9 @@ Smaller pair missed the offset row
    samples (``signoff run signoff/core.toml`` on commit c8469a3). The pair
    alone gives 8.2 mV um x 1.41 / 23.2 um = 0.50 mV, which leaves too little
    for the rest. 648 um2 a side, a w=6 l=1 second-stage pair and a gain near
-   14 give 0.49 and 0.56 mV on the schematic.
+   14 gave 0.49 and 0.56 mV on the schematic but 0.62 mV (upper) on the
+   extracted core, whose samples are other draws. The pair is 720 um2 a side
+   (0.43 mV alone).
 
 Headroom lost at ss_cold
    With the 8 uA tail and w=4 loads, 1 uA through each gain resistor and
@@ -176,9 +181,10 @@ Headroom lost at ss_cold
    4 uA a side, and the outputs sit at 0.88 V at ss_cold.
 
 Attempts on the decision time
-   Four comparator designs have been measured against the 60 ns decision
-   budget and the 200 ns delay row. They are the attempt records of the
-   ``comparator_decision`` row, and the fourth meets the delay row.
+   Five comparator designs have been measured against the 60 ns decision
+   budget and the 200 ns delay row. They are the attempt records of both
+   rows. The delay row was met only by the fourth, whose pair was too small
+   for the offset row.
 
    1. The first cut (two cells with the guard in the lower pair's width
       ratio, mirror load with 650 kOhm of gain resistance, 1 uA second
@@ -199,9 +205,17 @@ Attempts on the decision time
       the opposite cascode source, w=0.84 l=2 inverter pfet (commit c8469a3):
       decision 153 to 162 ns and delay 119 to 192 ns over the four corners
       on the extracted core, ``signoff sim signoff/bootick.toml comparator
-      delay`` at each corner.
+      delay`` at each corner. It missed the offset row on the extracted core
+      (0.68 and 0.71 mV).
+   5. The same with a 720 um2 pair, an 8 uA first stage with w=5 loads and
+      l=100 gain resistors, and a w=6 l=1 second-stage pair (commit after
+      4069b54): offset sigma 0.46 and 0.52 mV on the extracted core, decision
+      183 ns at ss_hot and ff_hot, and delay 126 to 209 ns over the four
+      corners, missed at ss_hot and ff_hot.
 
-   What is left of the decision time is the first stage's output on about
+   The pair's area sets both rows against each other: 540 um2 a side met
+   the delay and missed the offset, 720 um2 the reverse. What is left of the
+   decision time is the first stage's output on about
    110 fF (half of it wiring) and the slow approach of the common-source
    output to an inverter threshold that must stay below the balanced
    second stage's output. A second gain stage between the two, or a shorter

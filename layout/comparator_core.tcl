@@ -1,10 +1,10 @@
 # device sizes (um): w and l, l and legs of a res_high_po, or the side of a mim square
 array set size {
-    pair        {90 0.9}    pair_count   8
+    pair        {100 0.9}    pair_count   8
     cascode     {20 0.9}
     tail        {8 4}       tail_count   8
     load        {5 20}      load_count   6
-    gain        {120 4}
+    gain        {100 4}
     diode       {40 1}
     local_res   {200 4}
     local_cap   20
