@@ -5,9 +5,9 @@
 .param lsb=3.125m vrefl_level=0.2 vrefh_level=0.6
 .param tack_fast=1n tack_slow=50n
 * input noise: the comparators' input noise estimated from .noise by the
-* offset bench on the extracted core with the 6 uA first stage
-* (signoff sim signoff/bootick.toml offset, noise_uv = 96 at tt, 77 at
-* ss_cold, 106 at ss_hot and 121 at ff_hot), rounded up and chosen by the
+* offset bench on the extracted core (make test on commit 31a4b9c,
+* noise_uv = 82 at tt, 67 at ss_cold, 92 at ss_hot and 103 at ff_hot;
+* 96, 77, 106 and 121 with the 6 uA first stage), rounded up and chosen by the
 * corner's temperature and supply, held for 100 ns a sample, about the first
 * stage's bandwidth
 .param noise_step=100n

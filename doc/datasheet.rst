@@ -9,9 +9,12 @@ the one-LSB guard. An asynchronous controller issues one
 change-and-direction token at each level crossing and moves the string one
 LSB. With the input still, no token is issued and only bias current flows.
 
-This is the second cut. The comparator core (both comparators and their
+This is the third cut. The comparator core (both comparators and their
 bias bank) is drawn in Magic and every figure of a bench that contains it
-comes from its extracted netlist (capacitance only). The string, the holdoff
+comes from its extracted netlist (capacitance only). Each comparator's first
+stage runs on 8 uA, and a 50 fF MIM capacitor from each input to the
+opposite cascode source cancels part of the kick that an input step gives
+the other tap. The string, the holdoff
 timer and the kit buffers are hand-written SPICE with junction areas and
 estimated wire loads, and the logic runs as RTL in d_cosim. The real-number
 model does not exist yet, so no figure comes from a model.
@@ -92,7 +95,7 @@ Operating conditions
 The input comes from a 10 kOhm source in every testbench, with seeded
 gaussian noise held for 100 ns a sample. Its rms is the comparators' input
 noise estimated from ``.noise`` at the corner, rounded up: 100 uV at tt,
-70 uV at ss_cold, 120 uV at ss_hot and 140 uV at ff_hot. The acknowledge is
+80 uV at ss_cold, 120 uV at ss_hot and 140 uV at ff_hot. The acknowledge is
 returned after 1 ns, and after 50 ns where a bench says so.
 
 Token protocol
@@ -116,11 +119,16 @@ Results
 -------
 
 Every figure below is from one run of ``make test`` (``.ci/run``) on a clean
-clone of commit ffd5269 on 2026-12-21, which runs ``signoff run`` on
-``signoff/bootick.toml`` and ``signoff/core.toml``. In every bench that holds
-the comparator core, the core is its extracted netlist (capacitance only).
-The string, the holdoff timer and the kit cells are schematic, and the logic
-is RTL in d_cosim. Rows that are missed stand in ``signoff/pending``.
+clone of commit 31a4b9c on 2026-12-21, which runs ``signoff run`` on
+``signoff/bootick.toml`` and ``signoff/core.toml``, unless its cell says
+otherwise. In every bench that holds the comparator core, the core is its
+extracted netlist (capacitance only). The string, the holdoff timer and the
+kit cells are schematic, and the logic is RTL in d_cosim. Rows that are
+missed stand in ``signoff/pending``. In that run the hold, ramp and step
+benches at ff_hot stopped on a lost logic event before their reset (design
+notes, "Token fired before the reset"); the hold figure at ff_hot is from
+``signoff sim signoff/bootick.toml hold ramp step --corner ff_hot`` with
+the reset that followed, marked "single run".
 
 .. list-table:: Loop on transistors, logic in d_cosim, extracted core
    :header-rows: 1
@@ -135,49 +143,49 @@ is RTL in d_cosim. Rows that are missed stand in ``signoff/pending``.
      - 0
      - 0
      - 0
-     - 0
+     - 0 (single run, see above)
      - 0 (and 0 in each of 10 mismatch samples at tt)
    * - Delay, 2 mV overdrive crossing to settled tap (least to worst, ns)
-     - 192 to 306
-     - 201 to 319
-     - 220 to 352
-     - 194 to 306
+     - 126 to 192
+     - 126 to 188
+     - 138 to 209
+     - 128 to 197
      - 200 (missed)
    * - Ramp tracking error (LSB)
-     - 1.64
-     - 1.69
-     - 1.82
-     - 1.67
+     - 1.46
+     - 1.48
+     - 1.54
+     - 1.47 (single run)
      - 2
    * - Ramp token error, step errors
      - 0, 0
      - 0, 0
      - 0, 0
-     - 0, 0
+     - 0, 0 (single run)
      - 0, 0
    * - Step token error (tokens)
      - 0
      - 0
      - 0
-     - 0
+     - 6 (single run, missed)
      - 0
    * - Code settled to ``change`` rising (least, ns)
-     - 3.36
+     - 3.38
      - 2.84
-     - 3.01
-     - 2.51
+     - 3.09
+     - 2.52 (single run)
      - at least 2
    * - Code and change with rst_n pulled low mid-token
      - 64, low
      - 64, low
      - 64, low
-     - 64, low
+     - 64, low (single run)
      - 64, low
    * - Idle supply power, input held still (uW)
-     - 25.3
-     - 22.4
-     - 22.7
-     - 28.7
+     - 49.5
+     - 45.1
+     - 44.3
+     - 54.0 (single run)
      - 25 at tt (stretch, missed)
 
 .. list-table:: Sine, full period at tt only
@@ -187,16 +195,16 @@ is RTL in d_cosim. Rows that are missed stand in ``signoff/pending``.
      - Value
      - Limit
    * - Analog supply power while tracking (uW)
-     - 27.3
+     - 51.5
      - 60
    * - Tracking error (LSB)
-     - 1.68
+     - 1.46
      - 2
    * - Step errors
      - 0
      - 0
    * - Tokens against an ideal one-LSB-guard quantizer
-     - 246 against 247
+     - 247 against 247
      -
    * - Full-span step and both rails held (token error, step errors,
        tokens while clipped)
@@ -214,70 +222,70 @@ is RTL in d_cosim. Rows that are missed stand in ``signoff/pending``.
      - Limit or budget
    * - Comparator offset sigma, upper and lower (mV, 30 samples, extracted
        core)
-     - 0.453, 0.465
+     - 0.457, 0.521
      -
      -
      -
      - 0.6
    * - Comparator systematic trip, larger of the two (mV)
-     - 0.027
-     - 0.024
-     - 0.046
-     - 0.043
+     - 0.089
+     - 0.076
+     - 0.074
+     - 0.170
      - 0.2
    * - Comparator decision, 2 mV overdrive from 2 LSB away (ns)
-     - 273
-     - 298
-     - 302
-     - 277
+     - 179
+     - 187
+     - 183
+     - 184
      - 60 (missed)
    * - Comparator input capacitance at 1 MHz (pF)
-     - 1.07
-     - 1.20
-     - 1.11
-     - 1.03
+     - 1.15
+     - 1.24
+     - 1.15
+     - 1.12
      - 0.6 (missed)
    * - Re-arm margin, input 0.1 LSB inside the window (mV)
-     - 0.264
-     - 0.313
-     - 0.245
-     - 0.223
-     - at least 0.2 (0.163 least of 100 samples at tt, missed in 4)
+     - 0.338
+     - 0.367
+     - 0.325
+     - 0.286
+     - at least 0.2 (met in each of 100 samples at tt)
    * - Comparator core supply current, inputs 50 uV inside their trips (uA)
-     - 13.09
-     - 12.71
-     - 13.12
-     - 13.51
-     - 13 (budget)
+     - 26.3
+     - 26.6
+     - 26.2
+     - 26.1
+     - 13 (budget, exceeded)
    * - Comparator input noise estimate (uV rms)
-     - 80
-     - 63
-     - 88
-     - 104
+     - 82
+     - 67
+     - 92
+     - 103
      -
    * - DAC INL (LSB)
-     - 0.097
-     - 0.099
-     - 0.069
+     - 0.061
+     - 0.067
+     - 0.067
      - 0.060
-     - 0.5 (0.174 worst of 10 samples at tt)
+     - 0.5 (0.148 worst of 10 samples at tt)
    * - DAC DNL (LSB)
-     - 0.066
-     - 0.071
-     - 0.072
      - 0.065
-     - 0.25 (0.080 worst of 10 samples at tt)
+     - 0.071
+     - 0.073
+     - 0.064
+     - 0.25 (0.075 worst of 10 samples at tt)
    * - Guard error against one LSB (% of an LSB)
-     - 0.79
-     - 1.49
-     - 2.05
-     - 0.60
-     - 3 (2.61 worst of 10 samples at tt)
+     - 0.50
+     - 1.53
+     - 1.24
+     - 0.52
+     - 3 (2.26 worst of 10 samples at tt)
    * - Tap settling, one-LSB move, core as load (ns)
-     - 73
-     - 88
-     - 88
-     - 63
+     - 82
+     - 111
+     - 97
+     - 71
      - 55 (missed)
    * - Reference current through the string (uA)
      - 66.6
@@ -292,11 +300,13 @@ is RTL in d_cosim. Rows that are missed stand in ``signoff/pending``.
      - 286
      - 250 to 400
 
-The drawn comparator core measures 200,550 um2 and passes DRC (the kit's
+The drawn comparator core measures 239,290 um2 and passes DRC (the kit's
 KLayout deck and Magic's rules), LVS and extraction in ``signoff run
 signoff/core.toml``, which also holds the offset rows on the extracted
-core. The core's supply current budget of 13 uA (6 uA a comparator and 1 uA
-of bias) is exceeded by up to 0.5 uA.
+core. Its supply current of about 26 uA is twice the 13 uA budget (6 uA a
+comparator and 1 uA of bias): each first stage runs on 8 uA and each second
+stage on 3.75 uA for the decision time. The sine power row is met at
+51.5 uW, and the 25 uW idle stretch is not.
 
 .. figure:: comparator_core.png
 

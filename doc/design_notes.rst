@@ -338,6 +338,20 @@ Lost edges of change
    run failed on a lost event. ngspice still prints "XSPICE time is behind
    vtime" tens of times a run, with the co-simulator 0.04 to 0.7 ns ahead.
 
+Token fired before the reset
+   In the third cut's ``make test`` on commit 31a4b9c the hold, ramp and
+   step runs at ff_hot failed on a lost event at 5.5 ns, before any input
+   moved. ``rst_n`` started high for 5 ns, the unreset controller saw an
+   output that the operating point left asserted and fired a token at
+   3.9 ns, the acknowledge rose at 5 ns and ``rst_n`` fell at 5.5 ns, and
+   ``change`` stayed high against ``ack`` from then on, so the strobe's
+   falling edge never reached the pin. ``rst_n`` is now high for the first
+   0.1 ns only. With it the hold run at ff_hot gives 0 tokens and the ramp
+   run at ff_hot meets its rows, but the step run at ff_hot issues 6 tokens
+   more than the ideal quantizer (151 against 145), a miss not yet traced
+   (``signoff sim signoff/bootick.toml hold ramp step --corner ff_hot`` on
+   that change). The other benches have not been run again with it.
+
 vlnggen linked a timing library that was not built
    With no delay left in the RTL, Verilator built no timing support, yet
    ``--timing`` made vlnggen link it, and the build failed. The flag is gone.

@@ -74,6 +74,6 @@ test stimuli-reset {rst_n starts high, is low while the bias settles and is rele
   set text [stimuli::reset]
   regexp {pwl\(([^)]*)\)} $text -> body
   string map {"\n+ " ""} [string trim $body]
-} -result {0 {vddd} 5e-09 {vddd} 6e-09 0.0000000 2e-06 0.0000000 2.001e-06 {vddd}}
+} -result {0 {vddd} 1e-10 {vddd} 1.1e-09 0.0000000 2e-06 0.0000000 2.001e-06 {vddd}}
 
 cleanupTests
