@@ -208,9 +208,9 @@ Attempts on the decision time
       delay`` at each corner. It missed the offset row on the extracted core
       (0.68 and 0.71 mV).
    5. The same with a 720 um2 pair, an 8 uA first stage with w=5 loads and
-      l=100 gain resistors, and a w=6 l=1 second-stage pair (commit after
-      4069b54): offset sigma 0.46 and 0.52 mV on the extracted core, decision
-      183 ns at ss_hot and ff_hot, and delay 126 to 209 ns over the four
+      l=100 gain resistors, and a w=6 l=1 second-stage pair (commit
+      31a4b9c, make test): offset sigma 0.46 and 0.52 mV on the extracted
+      core, decision 179 to 187 ns, and delay 126 to 209 ns over the four
       corners, missed at ss_hot and ff_hot.
 
    The pair's area sets both rows against each other: 540 um2 a side met
