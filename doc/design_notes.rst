@@ -348,9 +348,15 @@ Token fired before the reset
    falling edge never reached the pin. ``rst_n`` is now high for the first
    0.1 ns only. With it the hold run at ff_hot gives 0 tokens and the ramp
    run at ff_hot meets its rows, but the step run at ff_hot issues 6 tokens
-   more than the ideal quantizer (151 against 145), a miss not yet traced
-   (``signoff sim signoff/bootick.toml hold ramp step --corner ff_hot`` on
-   that change). The other benches have not been run again with it.
+   more than the ideal quantizer (151 against 145) (``signoff sim
+   signoff/bootick.toml hold ramp step --corner ff_hot`` on that change).
+   Its waveforms were not traced. At ff_hot the upper comparator's offset is
+   -0.30 mV and its systematic trip 0.17 mV, against 0.043 mV on the second
+   cut, and the bench lands the input 0.1 LSB (0.31 mV) short of a level
+   with 140 uV rms of noise, so early crossings at those landings are the
+   likely cause; the w=0.84 l=3 inverter pfet gave 0.06 mV there and costs
+   about 15 ns of decision time. The other benches have not been run again
+   with the reset change.
 
 vlnggen linked a timing library that was not built
    With no delay left in the RTL, Verilator built no timing support, yet
