@@ -83,8 +83,8 @@ cells are schematic and the logic runs as RTL in d_cosim. signoff's Status
 column says "on the schematic" for every row of the models configuration,
 whose other cells are schematic. The real-number model is not built.
 `doc/sine_tt.png` is the input against the DAC level from the sine bench of
-the second cut's run on commit ffd5269, drawn by `scripts/plot_sine.tcl`
-(`make sim` draws it again from a fresh run).
+that run, drawn by `scripts/plot_sine.tcl` (`make sim` draws it again from a
+fresh run).
 
 ![input against DAC level at tt](doc/sine_tt.png)
 
