@@ -355,8 +355,11 @@ Token fired before the reset
    cut, and the bench lands the input 0.1 LSB (0.31 mV) short of a level
    with 140 uV rms of noise, so early crossings at those landings are the
    likely cause; the w=0.84 l=3 inverter pfet gave 0.06 mV there and costs
-   about 15 ns of decision time. The other benches have not been run again
-   with the reset change.
+   about 15 ns of decision time. With the reset change the delay bench at
+   every corner, the hold, ramp and span benches at tt and the step bench at
+   tt, ss_cold and ss_hot gave the figures of that make test again; the
+   sine bench and the hold and ramp benches at ss_cold and ss_hot were not
+   run with it.
 
 vlnggen linked a timing library that was not built
    With no delay left in the RTL, Verilator built no timing support, yet

@@ -75,8 +75,10 @@ before its reset (design notes, "Token fired before the reset"), so their
 rows read "not measured". The reset now starts 0.1 ns after time zero.
 Single runs at ff_hot with it give 0 hold tokens and meet the ramp rows, and
 the step run issues 6 tokens more than the ideal quantizer, which is listed
-in `signoff/pending`. The whole CI has not been run again after that
-change. The Netlist column says what was simulated: every
+in `signoff/pending`. With it, the delay bench at every corner, the hold,
+ramp and span benches at tt and the step bench at tt, ss_cold and ss_hot
+gave the same figures as the table (single `signoff sim` runs). The whole CI
+has not been run again after that change. The Netlist column says what was simulated: every
 bench but the holdoff bench holds the comparator core as extracted from its
 layout (capacitance only), while the string, the holdoff timer and the kit
 cells are schematic and the logic runs as RTL in d_cosim. signoff's Status
