@@ -84,7 +84,7 @@ xload2_m cs rd vdda vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=
 xclamp cs startb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds cs deasserted while xin2_n keeps its current and tail2 stays put
 
 * starved inverter
-xinv_p x cs vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ weaker than the starve at cs = rd, where a balanced second stage sits
+xinv_p x cs vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ weak, so a balanced second stage reads deasserted; l=1 put the trip over 0.2 mV at ff_hot
 xinv_n x cs starve vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv_starve starve vbn_local vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

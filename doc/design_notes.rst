@@ -308,7 +308,8 @@ Reset was never taken at time zero
    With ``rst_n`` low from the first instant the registers stayed at zero,
    because the RTL resets on the falling edge of ``rst_n`` and the
    co-simulation sees no edge at time zero. The benches start ``rst_n``
-   high and pull it low from 6 ns to 100 ns.
+   high and pull it low from 0.1 ns (6 ns before the third cut, see "Token
+   fired before the reset").
 
 vlnggen wrote a library named ``.so``
    vlnggen names its output after the first ``.v`` file and the sources are
@@ -458,6 +459,12 @@ MIM columns left open
    The generator joins units only within a column, and refuses sides over
    30 um, so large capacitors are single columns of units split over
    several instances.
+
+Second-stage tail drawn at the first stage's size
+   The layout took the second-stage tail devices from the first stage's
+   size entry, so when the first-stage tail went to w=8 LVS found w=40
+   against the schematic's 30 in each comparator. The size table has its
+   own ``tail2`` entry.
 
 Inputs shorted through split contacts
    Magic splits contact rectangles, and the sorting of stripes, pads and
