@@ -2,8 +2,9 @@ bootick comparator decision time, input capacitance and equalize
 .include cells/bias.spice
 .include cells/comparator.spice
 .include cells/comparator_core.spice
-.param lsb=3.125m od=2m rtap=94k
+.param lsb=3.125m od=2m rtap=47k
 .param vlow=0.2 vhigh=0.6 vmid=0.4
+.csparam rtap_ohm={rtap}
 
 * supplies, bias from its own bench supply
 vdda vdda 0 {vdd}
@@ -13,7 +14,7 @@ ibias vbench ibias 1u
 
 * eight steps, each 2 us after its rest point is set and with 1 us to decide;
 * upper from 1 and 2 lsb below vtop, lower from 1 and 2 lsb above vguard, at both ends of the span.
-* the moves across the span and back to mid-span are 2 us ramps, so the taps behind 94k keep up
+* the moves across the span and back to mid-span are 2 us ramps, so the taps behind the string keep up
 * with vin and no comparator fires on the move
 vsrc_in src_in 0 pwl(0 {vlow+lsb}
 + 2u {vlow+lsb} 2.001u {vlow+2*lsb+od} 3u {vlow+2*lsb+od} 3.001u {vlow}
@@ -126,12 +127,12 @@ set cin_vin_pf = $&cin
 alter vsrc_in acmag=0
 alter vsrc_top acmag=1
 ac lin 1 1e6 1e6
-let cin = imag((v(src_top) - v(vtop)) / 94e3 / v(vtop)) / (2 * pi * 1e6) * 1e12
+let cin = imag((v(src_top) - v(vtop)) / $&rtap_ohm / v(vtop)) / (2 * pi * 1e6) * 1e12
 set cin_vtop_pf = $&cin
 alter vsrc_top acmag=0
 alter vsrc_guard acmag=1
 ac lin 1 1e6 1e6
-let cin = imag((v(src_guard) - v(vguard)) / 94e3 / v(vguard)) / (2 * pi * 1e6) * 1e12
+let cin = imag((v(src_guard) - v(vguard)) / $&rtap_ohm / v(vguard)) / (2 * pi * 1e6) * 1e12
 set cin_vguard_pf = $&cin
 * vin carries both comparators' inputs, so its figure is halved for the per-input row
 let cin_pf = $cin_vin_pf / 2

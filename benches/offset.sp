@@ -2,7 +2,7 @@ bootick comparator offset, hysteresis, noise and idle current
 .include cells/bias.spice
 .include cells/comparator.spice
 .include cells/comparator_core.spice
-.param lsb=3.125m rtap=94k span=3m
+.param lsb=3.125m rtap=47k span=3m
 * the ramps reach 3 mV each side of a tap, six offset sigmas, because a sample 1.46 mV off once
 * left a ramp of 1.5 mV without a release; they still run at 20 uV/us, since the decision lag
 * at a faster ramp moved the trips

@@ -2,7 +2,7 @@ bootick comparator re-arm after the equalizer's release
 .include cells/bias.spice
 .include cells/comparator.spice
 .include cells/comparator_core.spice
-.param lsb=3.125m rtap=94k span=3m
+.param lsb=3.125m rtap=47k span=3m
 .param vtop_dc={0.4+lsb} vguard_dc={0.4-lsb}
 
 * supplies, bias from its own bench supply

@@ -1,177 +1,187 @@
+.subckt dac_msb_unit a b sub
+xbar0 a b sub sky130_fd_pr__res_high_po_5p73 l=12
+xbar1 a b sub sky130_fd_pr__res_high_po_5p73 l=12
+.ends dac_msb_unit
+
+.subckt dac_sub_unit a b sub
+xbar0 a b sub sky130_fd_pr__res_high_po_0p69 l=24.45
+xbar1 a b sub sky130_fd_pr__res_high_po_0p69 l=24.45
+.ends dac_sub_unit
+
 .subckt dac vrefh vrefl vtop vbot vguard msb0 msb1 msb2 msb3 msb4 msb5 msb6 msb7
 + lsb0 lsb1 lsb2 lsb3 lsb4 lsb5 lsb6 lsb7 lsb8 lsb9 lsb10 lsb11 lsb12 lsb13 lsb14 lsb15 vssa
 
 * msb units
-xrm0 vrefl m1 vssa sky130_fd_pr__res_high_po_5p73 l=12 $ 750 ohm, 69 um2 for 0.25 % unit mismatch
-xrm1 m1 m2 vssa sky130_fd_pr__res_high_po_5p73 l=12
-xrm2 m2 m3 vssa sky130_fd_pr__res_high_po_5p73 l=12
-xrm3 m3 m4 vssa sky130_fd_pr__res_high_po_5p73 l=12
-xrm4 m4 m5 vssa sky130_fd_pr__res_high_po_5p73 l=12
-xrm5 m5 m6 vssa sky130_fd_pr__res_high_po_5p73 l=12
-xrm6 m6 m7 vssa sky130_fd_pr__res_high_po_5p73 l=12
-xrm7 m7 vrefh vssa sky130_fd_pr__res_high_po_5p73 l=12
+xrm0 vrefl m1 vssa dac_msb_unit $ 375 ohm, two 750 ohm bars of 69 um2 each, so taps behind half the resistance settle in time with 1.2 pF comparators
+xrm1 m1 m2 vssa dac_msb_unit
+xrm2 m2 m3 vssa dac_msb_unit
+xrm3 m3 m4 vssa dac_msb_unit
+xrm4 m4 m5 vssa dac_msb_unit
+xrm5 m5 m6 vssa dac_msb_unit
+xrm6 m6 m7 vssa dac_msb_unit
+xrm7 m7 vrefh vssa dac_msb_unit
 
 * substring
-xrs0 s0 s1 vssa sky130_fd_pr__res_high_po_0p69 l=24.45 $ 12k, 256 msb units in all
-xrs1 s1 s2 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrs2 s2 s3 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrs3 s3 s4 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrs4 s4 s5 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrs5 s5 s6 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrs6 s6 s7 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrs7 s7 s8 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrs8 s8 s9 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrs9 s9 s10 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrs10 s10 s11 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrs11 s11 s12 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrs12 s12 s13 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrs13 s13 s14 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrs14 s14 s15 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrs15 s15 s16 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
+xrs0 s0 s1 vssa dac_sub_unit $ 6k, 256 msb units in all
+xrs1 s1 s2 vssa dac_sub_unit
+xrs2 s2 s3 vssa dac_sub_unit
+xrs3 s3 s4 vssa dac_sub_unit
+xrs4 s4 s5 vssa dac_sub_unit
+xrs5 s5 s6 vssa dac_sub_unit
+xrs6 s6 s7 vssa dac_sub_unit
+xrs7 s7 s8 vssa dac_sub_unit
+xrs8 s8 s9 vssa dac_sub_unit
+xrs9 s9 s10 vssa dac_sub_unit
+xrs10 s10 s11 vssa dac_sub_unit
+xrs11 s11 s12 vssa dac_sub_unit
+xrs12 s12 s13 vssa dac_sub_unit
+xrs13 s13 s14 vssa dac_sub_unit
+xrs14 s14 s15 vssa dac_sub_unit
+xrs15 s15 s16 vssa dac_sub_unit
 
 * guard divider across msb unit 0
-xrd0_0 vrefl d0_1 vssa sky130_fd_pr__res_high_po_0p69 l=24.45 $ every unit carries one, so the unit ratios are kept
-xrd0_1 d0_1 d0_2 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd0_2 d0_2 d0_3 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd0_3 d0_3 d0_4 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd0_4 d0_4 d0_5 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd0_5 d0_5 d0_6 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd0_6 d0_6 d0_7 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd0_7 d0_7 d0_8 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd0_8 d0_8 d0_9 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd0_9 d0_9 d0_10 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd0_10 d0_10 d0_11 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd0_11 d0_11 d0_12 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd0_12 d0_12 d0_13 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd0_13 d0_13 d0_14 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd0_14 d0_14 g1 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd0_15 g1 m1 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
+xrd0_0 vrefl d0_1 vssa dac_sub_unit $ every unit carries one, so the unit ratios are kept
+xrd0_1 d0_1 d0_2 vssa dac_sub_unit
+xrd0_2 d0_2 d0_3 vssa dac_sub_unit
+xrd0_3 d0_3 d0_4 vssa dac_sub_unit
+xrd0_4 d0_4 d0_5 vssa dac_sub_unit
+xrd0_5 d0_5 d0_6 vssa dac_sub_unit
+xrd0_6 d0_6 d0_7 vssa dac_sub_unit
+xrd0_7 d0_7 d0_8 vssa dac_sub_unit
+xrd0_8 d0_8 d0_9 vssa dac_sub_unit
+xrd0_9 d0_9 d0_10 vssa dac_sub_unit
+xrd0_10 d0_10 d0_11 vssa dac_sub_unit
+xrd0_11 d0_11 d0_12 vssa dac_sub_unit
+xrd0_12 d0_12 d0_13 vssa dac_sub_unit
+xrd0_13 d0_13 d0_14 vssa dac_sub_unit
+xrd0_14 d0_14 g1 vssa dac_sub_unit
+xrd0_15 g1 m1 vssa dac_sub_unit
 
 * guard divider across msb unit 1
-xrd1_0 m1 d1_1 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd1_1 d1_1 d1_2 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd1_2 d1_2 d1_3 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd1_3 d1_3 d1_4 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd1_4 d1_4 d1_5 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd1_5 d1_5 d1_6 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd1_6 d1_6 d1_7 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd1_7 d1_7 d1_8 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd1_8 d1_8 d1_9 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd1_9 d1_9 d1_10 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd1_10 d1_10 d1_11 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd1_11 d1_11 d1_12 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd1_12 d1_12 d1_13 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd1_13 d1_13 d1_14 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd1_14 d1_14 g2 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd1_15 g2 m2 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
+xrd1_0 m1 d1_1 vssa dac_sub_unit
+xrd1_1 d1_1 d1_2 vssa dac_sub_unit
+xrd1_2 d1_2 d1_3 vssa dac_sub_unit
+xrd1_3 d1_3 d1_4 vssa dac_sub_unit
+xrd1_4 d1_4 d1_5 vssa dac_sub_unit
+xrd1_5 d1_5 d1_6 vssa dac_sub_unit
+xrd1_6 d1_6 d1_7 vssa dac_sub_unit
+xrd1_7 d1_7 d1_8 vssa dac_sub_unit
+xrd1_8 d1_8 d1_9 vssa dac_sub_unit
+xrd1_9 d1_9 d1_10 vssa dac_sub_unit
+xrd1_10 d1_10 d1_11 vssa dac_sub_unit
+xrd1_11 d1_11 d1_12 vssa dac_sub_unit
+xrd1_12 d1_12 d1_13 vssa dac_sub_unit
+xrd1_13 d1_13 d1_14 vssa dac_sub_unit
+xrd1_14 d1_14 g2 vssa dac_sub_unit
+xrd1_15 g2 m2 vssa dac_sub_unit
 
 * guard divider across msb unit 2
-xrd2_0 m2 d2_1 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd2_1 d2_1 d2_2 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd2_2 d2_2 d2_3 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd2_3 d2_3 d2_4 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd2_4 d2_4 d2_5 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd2_5 d2_5 d2_6 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd2_6 d2_6 d2_7 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd2_7 d2_7 d2_8 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd2_8 d2_8 d2_9 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd2_9 d2_9 d2_10 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd2_10 d2_10 d2_11 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd2_11 d2_11 d2_12 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd2_12 d2_12 d2_13 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd2_13 d2_13 d2_14 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd2_14 d2_14 g3 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd2_15 g3 m3 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
+xrd2_0 m2 d2_1 vssa dac_sub_unit
+xrd2_1 d2_1 d2_2 vssa dac_sub_unit
+xrd2_2 d2_2 d2_3 vssa dac_sub_unit
+xrd2_3 d2_3 d2_4 vssa dac_sub_unit
+xrd2_4 d2_4 d2_5 vssa dac_sub_unit
+xrd2_5 d2_5 d2_6 vssa dac_sub_unit
+xrd2_6 d2_6 d2_7 vssa dac_sub_unit
+xrd2_7 d2_7 d2_8 vssa dac_sub_unit
+xrd2_8 d2_8 d2_9 vssa dac_sub_unit
+xrd2_9 d2_9 d2_10 vssa dac_sub_unit
+xrd2_10 d2_10 d2_11 vssa dac_sub_unit
+xrd2_11 d2_11 d2_12 vssa dac_sub_unit
+xrd2_12 d2_12 d2_13 vssa dac_sub_unit
+xrd2_13 d2_13 d2_14 vssa dac_sub_unit
+xrd2_14 d2_14 g3 vssa dac_sub_unit
+xrd2_15 g3 m3 vssa dac_sub_unit
 
 * guard divider across msb unit 3
-xrd3_0 m3 d3_1 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd3_1 d3_1 d3_2 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd3_2 d3_2 d3_3 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd3_3 d3_3 d3_4 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd3_4 d3_4 d3_5 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd3_5 d3_5 d3_6 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd3_6 d3_6 d3_7 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd3_7 d3_7 d3_8 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd3_8 d3_8 d3_9 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd3_9 d3_9 d3_10 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd3_10 d3_10 d3_11 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd3_11 d3_11 d3_12 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd3_12 d3_12 d3_13 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd3_13 d3_13 d3_14 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd3_14 d3_14 g4 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd3_15 g4 m4 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
+xrd3_0 m3 d3_1 vssa dac_sub_unit
+xrd3_1 d3_1 d3_2 vssa dac_sub_unit
+xrd3_2 d3_2 d3_3 vssa dac_sub_unit
+xrd3_3 d3_3 d3_4 vssa dac_sub_unit
+xrd3_4 d3_4 d3_5 vssa dac_sub_unit
+xrd3_5 d3_5 d3_6 vssa dac_sub_unit
+xrd3_6 d3_6 d3_7 vssa dac_sub_unit
+xrd3_7 d3_7 d3_8 vssa dac_sub_unit
+xrd3_8 d3_8 d3_9 vssa dac_sub_unit
+xrd3_9 d3_9 d3_10 vssa dac_sub_unit
+xrd3_10 d3_10 d3_11 vssa dac_sub_unit
+xrd3_11 d3_11 d3_12 vssa dac_sub_unit
+xrd3_12 d3_12 d3_13 vssa dac_sub_unit
+xrd3_13 d3_13 d3_14 vssa dac_sub_unit
+xrd3_14 d3_14 g4 vssa dac_sub_unit
+xrd3_15 g4 m4 vssa dac_sub_unit
 
 * guard divider across msb unit 4
-xrd4_0 m4 d4_1 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd4_1 d4_1 d4_2 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd4_2 d4_2 d4_3 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd4_3 d4_3 d4_4 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd4_4 d4_4 d4_5 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd4_5 d4_5 d4_6 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd4_6 d4_6 d4_7 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd4_7 d4_7 d4_8 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd4_8 d4_8 d4_9 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd4_9 d4_9 d4_10 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd4_10 d4_10 d4_11 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd4_11 d4_11 d4_12 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd4_12 d4_12 d4_13 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd4_13 d4_13 d4_14 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd4_14 d4_14 g5 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd4_15 g5 m5 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
+xrd4_0 m4 d4_1 vssa dac_sub_unit
+xrd4_1 d4_1 d4_2 vssa dac_sub_unit
+xrd4_2 d4_2 d4_3 vssa dac_sub_unit
+xrd4_3 d4_3 d4_4 vssa dac_sub_unit
+xrd4_4 d4_4 d4_5 vssa dac_sub_unit
+xrd4_5 d4_5 d4_6 vssa dac_sub_unit
+xrd4_6 d4_6 d4_7 vssa dac_sub_unit
+xrd4_7 d4_7 d4_8 vssa dac_sub_unit
+xrd4_8 d4_8 d4_9 vssa dac_sub_unit
+xrd4_9 d4_9 d4_10 vssa dac_sub_unit
+xrd4_10 d4_10 d4_11 vssa dac_sub_unit
+xrd4_11 d4_11 d4_12 vssa dac_sub_unit
+xrd4_12 d4_12 d4_13 vssa dac_sub_unit
+xrd4_13 d4_13 d4_14 vssa dac_sub_unit
+xrd4_14 d4_14 g5 vssa dac_sub_unit
+xrd4_15 g5 m5 vssa dac_sub_unit
 
 * guard divider across msb unit 5
-xrd5_0 m5 d5_1 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd5_1 d5_1 d5_2 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd5_2 d5_2 d5_3 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd5_3 d5_3 d5_4 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd5_4 d5_4 d5_5 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd5_5 d5_5 d5_6 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd5_6 d5_6 d5_7 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd5_7 d5_7 d5_8 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd5_8 d5_8 d5_9 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd5_9 d5_9 d5_10 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd5_10 d5_10 d5_11 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd5_11 d5_11 d5_12 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd5_12 d5_12 d5_13 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd5_13 d5_13 d5_14 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd5_14 d5_14 g6 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd5_15 g6 m6 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
+xrd5_0 m5 d5_1 vssa dac_sub_unit
+xrd5_1 d5_1 d5_2 vssa dac_sub_unit
+xrd5_2 d5_2 d5_3 vssa dac_sub_unit
+xrd5_3 d5_3 d5_4 vssa dac_sub_unit
+xrd5_4 d5_4 d5_5 vssa dac_sub_unit
+xrd5_5 d5_5 d5_6 vssa dac_sub_unit
+xrd5_6 d5_6 d5_7 vssa dac_sub_unit
+xrd5_7 d5_7 d5_8 vssa dac_sub_unit
+xrd5_8 d5_8 d5_9 vssa dac_sub_unit
+xrd5_9 d5_9 d5_10 vssa dac_sub_unit
+xrd5_10 d5_10 d5_11 vssa dac_sub_unit
+xrd5_11 d5_11 d5_12 vssa dac_sub_unit
+xrd5_12 d5_12 d5_13 vssa dac_sub_unit
+xrd5_13 d5_13 d5_14 vssa dac_sub_unit
+xrd5_14 d5_14 g6 vssa dac_sub_unit
+xrd5_15 g6 m6 vssa dac_sub_unit
 
 * guard divider across msb unit 6
-xrd6_0 m6 d6_1 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd6_1 d6_1 d6_2 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd6_2 d6_2 d6_3 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd6_3 d6_3 d6_4 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd6_4 d6_4 d6_5 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd6_5 d6_5 d6_6 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd6_6 d6_6 d6_7 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd6_7 d6_7 d6_8 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd6_8 d6_8 d6_9 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd6_9 d6_9 d6_10 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd6_10 d6_10 d6_11 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd6_11 d6_11 d6_12 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd6_12 d6_12 d6_13 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd6_13 d6_13 d6_14 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd6_14 d6_14 g7 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd6_15 g7 m7 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
+xrd6_0 m6 d6_1 vssa dac_sub_unit
+xrd6_1 d6_1 d6_2 vssa dac_sub_unit
+xrd6_2 d6_2 d6_3 vssa dac_sub_unit
+xrd6_3 d6_3 d6_4 vssa dac_sub_unit
+xrd6_4 d6_4 d6_5 vssa dac_sub_unit
+xrd6_5 d6_5 d6_6 vssa dac_sub_unit
+xrd6_6 d6_6 d6_7 vssa dac_sub_unit
+xrd6_7 d6_7 d6_8 vssa dac_sub_unit
+xrd6_8 d6_8 d6_9 vssa dac_sub_unit
+xrd6_9 d6_9 d6_10 vssa dac_sub_unit
+xrd6_10 d6_10 d6_11 vssa dac_sub_unit
+xrd6_11 d6_11 d6_12 vssa dac_sub_unit
+xrd6_12 d6_12 d6_13 vssa dac_sub_unit
+xrd6_13 d6_13 d6_14 vssa dac_sub_unit
+xrd6_14 d6_14 g7 vssa dac_sub_unit
+xrd6_15 g7 m7 vssa dac_sub_unit
 
 * guard divider across msb unit 7
-xrd7_0 m7 d7_1 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd7_1 d7_1 d7_2 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd7_2 d7_2 d7_3 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd7_3 d7_3 d7_4 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd7_4 d7_4 d7_5 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd7_5 d7_5 d7_6 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd7_6 d7_6 d7_7 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd7_7 d7_7 d7_8 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd7_8 d7_8 d7_9 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd7_9 d7_9 d7_10 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd7_10 d7_10 d7_11 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd7_11 d7_11 d7_12 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd7_12 d7_12 d7_13 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd7_13 d7_13 d7_14 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd7_14 d7_14 d7_15 vssa sky130_fd_pr__res_high_po_0p69 l=24.45
-xrd7_15 d7_15 vrefh vssa sky130_fd_pr__res_high_po_0p69 l=24.45
+xrd7_0 m7 d7_1 vssa dac_sub_unit
+xrd7_1 d7_1 d7_2 vssa dac_sub_unit
+xrd7_2 d7_2 d7_3 vssa dac_sub_unit
+xrd7_3 d7_3 d7_4 vssa dac_sub_unit
+xrd7_4 d7_4 d7_5 vssa dac_sub_unit
+xrd7_5 d7_5 d7_6 vssa dac_sub_unit
+xrd7_6 d7_6 d7_7 vssa dac_sub_unit
+xrd7_7 d7_7 d7_8 vssa dac_sub_unit
+xrd7_8 d7_8 d7_9 vssa dac_sub_unit
+xrd7_9 d7_9 d7_10 vssa dac_sub_unit
+xrd7_10 d7_10 d7_11 vssa dac_sub_unit
+xrd7_11 d7_11 d7_12 vssa dac_sub_unit
+xrd7_12 d7_12 d7_13 vssa dac_sub_unit
+xrd7_13 d7_13 d7_14 vssa dac_sub_unit
+xrd7_14 d7_14 d7_15 vssa dac_sub_unit
+xrd7_15 d7_15 vrefh vssa dac_sub_unit
 
 * msb switches
 xsb0a s0 msb0 vrefl vssa sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ two in parallel, about 105 ohm at vrefh at ss_cold, since both drops land in the boundary step

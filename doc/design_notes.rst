@@ -180,6 +180,74 @@ Headroom lost at ss_cold
    87 mV, and the delay reached 310 ns there. Loads of w=5 carry 3.75 of the
    4 uA a side, and the outputs sit at 0.88 V at ss_cold.
 
+Fourth cut: the trip at ff_hot and the span kick
+   The entries below were met after the make test of commit 31a4b9c. Each
+   trial edited a copy of an extracted netlist from a ``signoff sim`` run
+   (one run folder each, the bench's own deck and ``scripts/measure.tcl``);
+   the kept changes were then drawn, put through ``signoff run
+   signoff/core.toml`` and simulated with ``signoff sim``.
+
+Early trip gave extra tokens at ff_hot
+   The step run at ff_hot issued 151 tokens against 145. Read token by
+   token against the ideal quantizer, all six came from three landings
+   0.1 LSB short of a level (twice at 64.1 LSB going down, once at 74.9 LSB
+   going up): each gave one early token and, at the next landing, one token
+   more back. At ff_hot both comparators asserted 0.16 and 0.17 mV before
+   their level (offset bench: offset -0.30 mV, hysteresis 0.28 mV), which
+   left 0.14 mV against 140 uV rms of seeded noise. The inverter flipped
+   before the second stage had passed balance. On the offset bench at
+   ff_hot a w=3, w=4 or w=6 starve device gave a trip of 0.089, 0.015 and
+   0.057 mV, an l=3 inverter pfet 0.073 mV, and a pfet and starve device
+   both twice as strong 0.14 mV. The pfet is l=3: trips of 0.024 to
+   0.067 mV at the four corners, and the delay bench at ss_hot rose from at
+   most 208.9 to 227.6 ns, because the comparator no longer fires early.
+
+Stronger starve device rang with the taps
+   The w=4 starve device met the step run at ff_hot (145 tokens), but the
+   offset bench's hold point, 50 uV inside the measured trip, read as
+   asserted at ss_cold, ss_hot and ff_hot. The waveform at ss_cold showed
+   the input less the tap ringing by about 150 uV with a period near 1 us
+   once the inverter began to conduct, until the comparator asserted. w=3
+   and w=6 did the same at ss_hot and ff_hot; the l=3 pfet over the w=2
+   starve device did not ring at any corner.
+
+Full-span step held the tap an LSB off
+   In the span run at tt, 250 ns after the first token that followed the
+   0.21 V step up to the top rail, the tap read one LSB high, and the next
+   token's read was off the other way (two step errors). The pair's tail
+   rose from 0.47 to 0.63 V over 250 ns, because its 10 pF capacitor was
+   charged only by what the current-source loads could give beyond the
+   tail current, and while it rose it pulled the far taps up through the
+   gate capacitance of the devices it cut off. Removing the tail capacitor,
+   or keeping one sixth of it, gave no step error but a delay of 277 ns at
+   ss_hot. A diode-connected lvt pfet of w=0.42 l=2 on each first-stage
+   output carries a few nA at rest and some uA once an output falls a few
+   hundred mV, which lifts the tail within about 100 ns: no step error, and
+   the delay at ss_hot moved from 208.9 to 211.6 ns. A regular-threshold
+   w=2 l=0.5 diode also gave no step error, with 212.8 ns.
+
+Attempts on the input capacitance
+   The comparator bench read 1.24 pF at ss_cold on the third cut's
+   extracted core (vtop, 1 MHz) and the dac bench 111 ns of settling there,
+   against 0.6 pF and 55 ns. Three designs were tried on copies of that
+   extracted netlist at ss_cold, each with the comparator bench for the
+   capacitance and the dac bench for the settling:
+
+   1. No tail capacitor: 1.20 pF and 102 ns (and a decision of 222 ns
+      against 187).
+   2. No cross-coupled caps: 1.23 pF and 103 ns (decision 216 ns).
+   3. Both removed and an ideal 1 nF on each cascode source, the best any
+      cascode could hold the pair's drains: 0.90 pF and 64 ns. This one is
+      a bound, not a circuit.
+
+   A 1 nF capacitor on the tail instead raised the capacitance to 1.93 pF,
+   so at 1 MHz the 10 pF tail already follows the input nearly as a free
+   tail would. What stays with a perfect cascode and a free tail is the
+   720 um2 pair's gate capacitance to the substrate and its overlaps, and
+   the wiring, about 0.9 pF against the 0.6 pF row, and the offset row needs
+   the area (540 um2 missed it). The capacitance row is not reached with
+   this pair, so the string's resistance was halved instead (below).
+
 Attempts on the decision time
    Five comparator designs have been measured against the 60 ns decision
    budget and the 200 ns delay row. They are the attempt records of both
@@ -236,6 +304,21 @@ Tap settling with both taps moving
    tail gained its 10 pF capacitor, because the tail no longer follows the
    input and the whole gate capacitance loads the taps. Open, with the
    comparators' input capacitance.
+
+Taps settled too slowly behind 12 kOhm units
+   With about 1.2 pF of comparator input on each tap, the 750 Ohm and
+   12 kOhm units settled in 71 to 111 ns against 55 ns, and the slow return
+   of the far tap after an input step set most of the comparator's decision
+   time. Each unit is now two bars in parallel (375 Ohm and 6 kOhm), which
+   keeps the ratio of 256 and the guard divider, halves the Thevenin
+   resistance of the taps to about 47 kOhm and doubles the reference
+   current to about 134 uA. On a copy of the extracted netlist at ss_cold
+   the settling fell from 111 to 50 ns, with INL 0.079 and DNL 0.081 LSB,
+   and the delay at ss_hot from 227.6 to 213.1 ns. Three bars in parallel
+   gave 203.2 ns at ss_hot and 198.1 ns at ff_hot for about 200 uA of
+   reference current; that was not taken, because the string would then
+   burn far more than the rest of the converter. The comparator, offset and
+   re-arm benches put their taps behind 47 kOhm to match.
 
 Taps near the input read off
    A comparator resting exactly at balance disturbs its own tap by 0.07 to
