@@ -12,9 +12,9 @@ xhdiode vbp_holdoff vbp_holdoff vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.5
 xpsink vbp ibias vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdiode vbp vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* cascode bias, 0.25 uA
-xcsource vcas vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcdiode vcas vcas vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* cascode bias, 1 uA
+xcsource vcas vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.25 uA took 4 us to charge vcas and its cap at ss_cold, longer than the reset
+xcdiode vcas vcas vssa vssa sky130_fd_pr__nfet_01v8 w=1.68 l=20 ad=0.4872 as=0.4872 pd=4.52 ps=4.52
 
 * decoupling
 xcvcas vcas vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ both comparators' cascode gates couple their outputs onto vcas

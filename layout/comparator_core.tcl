@@ -31,8 +31,8 @@ array set size {
     hdiode      {2 4}
     psink       {2 4}
     pdiode      {2 20}
-    csource     {2 20}
-    cdiode      {0.42 20}
+    csource     {8 20}
+    cdiode      {1.68 20}
     cvcas       20
     cvbp        10
     cvbh        10
