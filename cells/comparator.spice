@@ -65,8 +65,8 @@ xload_n5 o_n vbp_local vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as
 xrgain_p o_p cm vssa sky130_fd_pr__res_high_po_0p35 l=100 $ first-stage gain near 12
 xrgain_n o_n cm vssa sky130_fd_pr__res_high_po_0p35 l=100
 xdiode cm cm vdda vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion keeps the outputs high enough for the stack at 1.62 V
-xoclamp_p o_p o_p vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few nA at rest, 190 times thinner than the diode; after a large input step it feeds the pair the current that lifts the 10 pF tail, which otherwise crept for 250 ns and held the far tap an LSB off
-xoclamp_n o_n o_n vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoclamp_p o_p o_p vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regular threshold, off at rest; after a large input step it feeds the pair the current that lifts the 10 pF tail, which otherwise crept for 250 ns and held the far tap an LSB off. An lvt diode conducted at rest, cost a tenth of the gain and added offset
+xoclamp_n o_n o_n vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * equalizer
 xstartb_p startb start vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -6,7 +6,7 @@ array set size {
     load        {5 20}      load_count   6
     gain        {100 4}
     diode       {40 1}
-    oclamp      {0.42 2}
+    oclamp      {2 0.5}
     local_res   {200 4}
     local_cap   20
     tail_cap    70
@@ -721,9 +721,9 @@ proc comparator {prefix inp inn start out vbn vbp vcas} {
         set side [expr {($i % 4 == 0 || $i % 4 == 3) ? "p" : "n"}]
         lappend south [turned_fet ${p}load_$side$i plvt load [list [set o_$side] $vbp_local vdda vdda]]
     }
-    lappend south [fet ${p}diode plvt diode [list $cm $cm vdda vdda]]
-    lappend south [fet ${p}oclamp_p plvt oclamp [list $o_p $o_p vdda vdda]]
-    lappend south [fet ${p}oclamp_n plvt oclamp [list $o_n $o_n vdda vdda]] |
+    lappend south [fet ${p}diode plvt diode [list $cm $cm vdda vdda]] |
+    lappend south [fet ${p}oclamp_p p oclamp [list $o_p $o_p vdda vdda]]
+    lappend south [fet ${p}oclamp_n p oclamp [list $o_n $o_n vdda vdda]] |
     lappend south [resistor ${p}rgain_p gain [list $o_p $cm vssa]]
     lappend south [resistor ${p}rgain_n gain [list $o_n $cm vssa]]
     set north {}
