@@ -9,15 +9,17 @@ the one-LSB guard. An asynchronous controller issues one
 change-and-direction token at each level crossing and moves the string one
 LSB. With the input still, no token is issued and only bias current flows.
 
-This is the third cut. The comparator core (both comparators and their
+This is the fourth cut. The comparator core (both comparators and their
 bias bank) is drawn in Magic and every figure of a bench that contains it
 comes from its extracted netlist (capacitance only). Each comparator's first
 stage runs on 8 uA, and a 50 fF MIM capacitor from each input to the
 opposite cascode source cancels part of the kick that an input step gives
-the other tap. The string, the holdoff
-timer and the kit buffers are hand-written SPICE with junction areas and
-estimated wire loads, and the logic runs as RTL in d_cosim. The real-number
-model does not exist yet, so no figure comes from a model.
+the other tap. A diode on each first-stage output, off at rest, lets a large
+input step lift the pair's tail quickly. The string's units are two resistor bars
+in parallel (375 Ohm and 6 kOhm), so the taps see about 47 kOhm. The string,
+the holdoff timer and the kit buffers are hand-written SPICE with junction
+areas and estimated wire loads, and the logic runs as RTL in d_cosim. The
+real-number model does not exist yet, so no figure comes from a model.
 
 Pins
 ----
@@ -366,9 +368,14 @@ Stability and start-up
 
 Bootick has no feedback amplifier and no self-biased block. The bias comes
 from the bench current and the comparators run open loop, so there is no
-stability or start-up figure to give. The tracking loop rests when the input
-lies inside its two-LSB window, and the hold bench, which holds nine DC
-levels for 10 us each, is the check that it does.
+stability figure to give. The one start-up time is the cascode bias, whose
+1 uA charges vcas, its 0.8 pF decoupling capacitor and the cascode gates,
+about 1.2 pF, to 0.86 V in about 1 us after the bias current appears (an
+estimate, 1.2 pF x 0.86 V / 1 uA; no power-up transient was simulated), so ``rst_n`` must be held low for at least 2 us
+after the supply and the bias current are up, as every testbench does. The
+tracking loop rests when the input lies inside its two-LSB window, and the
+hold bench, which holds nine DC levels for 10 us each, is the check that it
+does.
 
 Next step
 ---------

@@ -220,11 +220,34 @@ Full-span step held the tap an LSB off
    tail current, and while it rose it pulled the far taps up through the
    gate capacitance of the devices it cut off. Removing the tail capacitor,
    or keeping one sixth of it, gave no step error but a delay of 277 ns at
-   ss_hot. A diode-connected lvt pfet of w=0.42 l=2 on each first-stage
-   output carries a few nA at rest and some uA once an output falls a few
-   hundred mV, which lifts the tail within about 100 ns: no step error, and
-   the delay at ss_hot moved from 208.9 to 211.6 ns. A regular-threshold
-   w=2 l=0.5 diode also gave no step error, with 212.8 ns.
+   ss_hot. A diode-connected pfet on each first-stage output, off at rest,
+   conducts once an output falls a few hundred mV and lifts the tail within
+   about 100 ns. An lvt diode of w=0.42 l=2 gave no step error and a delay
+   at ss_hot of 211.6 ns against 208.9, and a regular-threshold one of w=2
+   l=0.5 no step error and 212.8 ns.
+
+LVT output clamps conducted at rest
+   The lvt diodes sat at 0.54 V of source-gate voltage at tt and 0.74 V at
+   ss_cold, not far enough below the common-mode diode, so they carried tens
+   of nA at rest. The first-stage gain fell from 12.3 to 11.2 at tt and from
+   15.3 to 13.4 at ss_cold, and their mismatch added to the offset. With
+   them (and the faster cascode bias below) ``signoff run
+   signoff/core.toml`` gave offset sigmas of 0.56 and 0.76 mV, one lower
+   sample being 2.41 mV off, of which weakening the clamps tenfold in that
+   sample removed 0.27 mV. The clamps are regular-threshold pfets of w=2
+   l=0.5, and the same run gave 0.47 and 0.47 mV. Each layout change draws
+   other mismatch samples, so the two runs are not paired.
+
+Cascode bias started too slowly at ss_cold
+   With the halved string the step run at ss_cold issued a token 0.45 us
+   after the reset ended, with the input 0.5 LSB below the upper tap. The
+   operating point of that netlist put vcas at 0.03 V instead of 0.89 V,
+   and the 0.25 uA cascode bias needed about 4 us to charge vcas, its
+   0.8 pF and the four cascode gates, so the first stages had no current
+   when the controller armed. The cascode bias now runs on 1 uA (source
+   w=8 l=20, diode w=1.68 l=20): the operating point finds vcas at 0.86 V,
+   and from zero it would charge in about 1 us (1.2 pF x 0.86 V / 1 uA,
+   not simulated).
 
 Attempts on the input capacitance
    The comparator bench read 1.24 pF at ss_cold on the third cut's
@@ -247,6 +270,25 @@ Attempts on the input capacitance
    the wiring, about 0.9 pF against the 0.6 pF row, and the offset row needs
    the area (540 um2 missed it). The capacitance row is not reached with
    this pair, so the string's resistance was halved instead (below).
+
+Attempts on the step tokens
+   Three designs have been run on the step bench at ff_hot, where the
+   landings 0.1 LSB short of a level meet the most seeded noise (140 uV
+   rms):
+
+   1. Starve device w=4 under the l=2 inverter pfet: 145 tokens against
+      145, on a copy of the third cut's extracted netlist, but the output
+      rang with the taps near the trip (above).
+   2. Inverter pfet l=3 over the w=2 starve device, with the lvt output
+      clamps and the 12 kOhm string: 145 against 145, on a copy of the
+      extracted netlist of the w=4 design with those two sizes edited
+      back (the sizes of commit ab47a17).
+   3. The same with the halved string, the 1 uA cascode bias and
+      regular-threshold clamps (commit 702cfe0, ``signoff sim
+      signoff/bootick.toml step``): 147 against 145, one early token at
+      the landing 0.1 LSB short of level 75 and one back, and 145 at tt,
+      ss_cold and ss_hot. The trip there is 0.047 mV, which leaves 0.26 mV
+      of the 0.31 mV landing against the noise.
 
 Attempts on the decision time
    Five comparator designs have been measured against the 60 ns decision
