@@ -121,16 +121,12 @@ Results
 -------
 
 Every figure below is from one run of ``make test`` (``.ci/run``) on a clean
-clone of commit 31a4b9c on 2026-12-21, which runs ``signoff run`` on
-``signoff/bootick.toml`` and ``signoff/core.toml``, unless its cell says
-otherwise. In every bench that holds the comparator core, the core is its
-extracted netlist (capacitance only). The string, the holdoff timer and the
-kit cells are schematic, and the logic is RTL in d_cosim. Rows that are
-missed stand in ``signoff/pending``. In that run the hold, ramp and step
-benches at ff_hot stopped on a lost logic event before their reset (design
-notes, "Token fired before the reset"); the hold figure at ff_hot is from
-``signoff sim signoff/bootick.toml hold ramp step --corner ff_hot`` with
-the reset that followed, marked "single run".
+clone of commit bff45ff on 2026-12-21, which runs ``signoff run`` on
+``signoff/bootick.toml`` and ``signoff/core.toml``. In every bench that
+holds the comparator core, the core is its extracted netlist (capacitance
+only). The string, the holdoff timer and the kit cells are schematic, and
+the logic is RTL in d_cosim. Rows that are missed stand in
+``signoff/pending``.
 
 .. list-table:: Loop on transistors, logic in d_cosim, extracted core
    :header-rows: 1
@@ -145,49 +141,49 @@ the reset that followed, marked "single run".
      - 0
      - 0
      - 0
-     - 0 (single run, see above)
+     - 0
      - 0 (and 0 in each of 10 mismatch samples at tt)
    * - Delay, 2 mV overdrive crossing to settled tap (least to worst, ns)
-     - 126 to 192
-     - 126 to 188
-     - 138 to 209
-     - 128 to 197
+     - 132 to 198
+     - 131 to 196
+     - 145 to 215
+     - 138 to 208
      - 200 (missed)
    * - Ramp tracking error (LSB)
-     - 1.46
-     - 1.48
+     - 1.52
+     - 1.50
      - 1.54
-     - 1.47 (single run)
+     - 1.51
      - 2
    * - Ramp token error, step errors
      - 0, 0
      - 0, 0
      - 0, 0
-     - 0, 0 (single run)
+     - 0, 0
      - 0, 0
    * - Step token error (tokens)
      - 0
      - 0
      - 0
-     - 6 (single run, missed)
+     - 2 (missed)
      - 0
    * - Code settled to ``change`` rising (least, ns)
-     - 3.38
-     - 2.84
-     - 3.09
-     - 2.52 (single run)
+     - 3.14
+     - 2.85
+     - 3.08
+     - 2.51
      - at least 2
    * - Code and change with rst_n pulled low mid-token
      - 64, low
      - 64, low
      - 64, low
-     - 64, low (single run)
+     - 64, low
      - 64, low
    * - Idle supply power, input held still (uW)
-     - 49.5
-     - 45.1
-     - 44.3
-     - 54.0 (single run)
+     - 50.6
+     - 46.0
+     - 45.3
+     - 55.2
      - 25 at tt (stretch, missed)
 
 .. list-table:: Sine, full period at tt only
@@ -197,20 +193,20 @@ the reset that followed, marked "single run".
      - Value
      - Limit
    * - Analog supply power while tracking (uW)
-     - 51.5
+     - 52.6
      - 60
    * - Tracking error (LSB)
-     - 1.46
+     - 1.50
      - 2
    * - Step errors
      - 0
      - 0
    * - Tokens against an ideal one-LSB-guard quantizer
      - 247 against 247
-     -
+     - 
    * - Full-span step and both rails held (token error, step errors,
        tokens while clipped)
-     - 0, 2 (missed), 0
+     - 0, 0, 0
      - 0, 0, 0
 
 .. list-table:: Blocks
@@ -224,77 +220,78 @@ the reset that followed, marked "single run".
      - Limit or budget
    * - Comparator offset sigma, upper and lower (mV, 30 samples, extracted
        core)
-     - 0.457, 0.521
-     -
-     -
-     -
+     - 0.472, 0.469
+     - 
+     - 
+     - 
      - 0.6
    * - Comparator systematic trip, larger of the two (mV)
-     - 0.089
-     - 0.076
-     - 0.074
-     - 0.170
+     - 0.032
+     - 0.028
+     - 0.017
+     - 0.047
      - 0.2
-   * - Comparator decision, 2 mV overdrive from 2 LSB away (ns)
-     - 179
-     - 187
-     - 183
-     - 184
+   * - Comparator decision, 2 mV overdrive from 2 LSB away, taps behind
+       47 kOhm (ns)
+     - 176
+     - 173
+     - 188
+     - 189
      - 60 (missed)
    * - Comparator input capacitance at 1 MHz (pF)
      - 1.15
-     - 1.24
+     - 1.22
      - 1.15
      - 1.12
      - 0.6 (missed)
    * - Re-arm margin, input 0.1 LSB inside the window (mV)
-     - 0.338
-     - 0.367
-     - 0.325
-     - 0.286
-     - at least 0.2 (met in each of 100 samples at tt)
+     - 0.279
+     - 0.324
+     - 0.308
+     - 0.271
+     - at least 0.2 (met in each of 100 samples at tt, least 0.275)
    * - Comparator core supply current, inputs 50 uV inside their trips (uA)
-     - 26.3
-     - 26.6
-     - 26.2
-     - 26.1
+     - 27.0
+     - 27.3
+     - 26.9
+     - 26.7
      - 13 (budget, exceeded)
    * - Comparator input noise estimate (uV rms)
-     - 82
-     - 67
-     - 92
-     - 103
-     -
+     - 80
+     - 64
+     - 89
+     - 100
+     - 
    * - DAC INL (LSB)
-     - 0.061
-     - 0.067
-     - 0.067
-     - 0.060
-     - 0.5 (0.148 worst of 10 samples at tt)
+     - 0.068
+     - 0.079
+     - 0.080
+     - 0.066
+     - 0.5 (0.129 worst of 10 samples at tt)
    * - DAC DNL (LSB)
-     - 0.065
+     - 0.072
+     - 0.081
+     - 0.083
      - 0.071
-     - 0.073
-     - 0.064
-     - 0.25 (0.075 worst of 10 samples at tt)
+     - 0.25 (0.078 worst of 10 samples at tt)
    * - Guard error against one LSB (% of an LSB)
-     - 0.50
-     - 1.53
-     - 1.24
-     - 0.52
-     - 3 (2.26 worst of 10 samples at tt)
+     - 0.75
+     - 1.12
+     - 1.31
+     - 0.73
+     - 3 (1.77 worst of 10 samples at tt)
    * - Tap settling, one-LSB move, core as load (ns)
-     - 82
-     - 111
-     - 97
-     - 71
-     - 55 (missed)
+     - 42.7
+     - 49.7
+     - 49.7
+     - 36.8
+     - 55
    * - Reference current through the string (uA)
-     - 66.6
-     - 59.9
-     - 57.0
-     - 75.5
-     -
+     - 133
+     - 120
+     - 114
+     - 151
+     - 
    * - Holdoff (ns)
      - 318
      - 360
@@ -302,13 +299,15 @@ the reset that followed, marked "single run".
      - 286
      - 250 to 400
 
-The drawn comparator core measures 239,290 um2 and passes DRC (the kit's
+The drawn comparator core measures 244,863 um2 and passes DRC (the kit's
 KLayout deck and Magic's rules), LVS and extraction in ``signoff run
 signoff/core.toml``, which also holds the offset rows on the extracted
-core. Its supply current of about 26 uA is twice the 13 uA budget (6 uA a
+core. Its supply current of about 27 uA is twice the 13 uA budget (6 uA a
 comparator and 1 uA of bias): each first stage runs on 8 uA and each second
-stage on 3.75 uA for the decision time. The sine power row is met at
-51.5 uW, and the 25 uW idle stretch is not.
+stage on 3.75 uA for the decision time, and the cascode bias on 1 uA for its
+start-up. The sine power row is met at 52.6 uW, and the 25 uW idle stretch
+is not. The block benches at the crossings of supply, temperature and
+passives are in ``doc/crossings.rst``.
 
 .. figure:: comparator_core.png
 
@@ -359,7 +358,7 @@ Comparator noise
 
 Power
    ``p_analog_uw`` is the average ``vdda`` power over the sine period. The
-   reference pair carries 57 to 76 uA through the string (27 uW from the
+   reference pair carries 114 to 151 uA through the string (53 uW from the
    references at tt), which is stated apart from the supply. The logic
    supply is not included.
 

@@ -291,7 +291,7 @@ Attempts on the step tokens
       of the 0.31 mV landing against the noise.
 
 Attempts on the decision time
-   Five comparator designs have been measured against the 60 ns decision
+   Six comparator designs have been measured against the 60 ns decision
    budget and the 200 ns delay row. They are the attempt records of both
    rows. The delay row was met only by the fourth, whose pair was too small
    for the offset row.
@@ -323,13 +323,26 @@ Attempts on the decision time
       core, decision 179 to 187 ns, and delay 126 to 209 ns over the four
       corners, missed at ss_hot and ff_hot.
 
+   6. The fifth with an l=3 inverter pfet, regular-threshold diodes on the
+      first-stage outputs, a 1 uA cascode bias and string units of two bars
+      in parallel (commit bff45ff, make test): offset sigma 0.47 and
+      0.47 mV on the extracted core, decision 173 to 189 ns with the taps
+      behind 47 kOhm, and delay 131 to 215 ns over the four corners, 4 of
+      96 steps over 200 ns at ss_hot and ff_hot. The l=3 pfet alone had
+      raised the delay at ss_hot from 209 to 228 ns, because the
+      comparator no longer fires 0.16 mV early, and the halved string
+      brought it back.
+
    The pair's area sets both rows against each other: 540 um2 a side met
-   the delay and missed the offset, 720 um2 the reverse. What is left of the
-   decision time is the first stage's output on about
-   110 fF (half of it wiring) and the slow approach of the common-source
-   output to an inverter threshold that must stay below the balanced
-   second stage's output. A second gain stage between the two, or a shorter
-   layout for the first-stage outputs, are the next designs to try.
+   the delay and missed the offset, 720 um2 the reverse. What is left of
+   the decision time is mostly the far tap's return after an input step
+   kicks it through the pair's gate capacitance, about 47 kOhm against
+   1.2 pF, which neither the tail capacitor nor the cross-coupled caps
+   remove. Units of three bars gave 203 ns at ss_hot and 198 ns at ff_hot
+   on a copy of the extracted netlist for about 200 uA of reference current,
+   and were not taken. A second gain stage between the first stage and the
+   common-source stage, or a shorter layout for the first-stage outputs,
+   are the next designs to try.
 
 String
 ------

@@ -8,8 +8,8 @@ finding below names the test or run that covers it in this project and the
 result. The results of R1 to R8 come from ``signoff run
 signoff/bootick.toml`` (``make test``) on a clean clone of commit ebc2894 on
 2026-12-20, on the first cut's schematic. The results of the second round
-come from ``make test`` on a clean clone of commit 31a4b9c on 2026-12-21,
-the third cut, with the comparator core extracted from its layout. A finding whose test
+come from ``make test`` on a clean clone of commit bff45ff on 2026-12-21,
+the fourth cut, with the comparator core extracted from its layout. A finding whose test
 does not exist yet says so.
 
 .. list-table::
@@ -33,7 +33,7 @@ does not exist yet says so.
      - The comparator bench (project row ``comparator_decision``, every
        corner) and the delay bench (locked row ``delay``, every corner),
        stepping from the rest point and from two LSB on the far side at a
-       mid-substring tap. Open. On the first cut ``comparator.decision_ns`` was 183 ns at tt and 243 ns at ss_hot and ``delay.delay_ns`` reached 586 ns. On the third cut's extracted core the comparators decide in 179 to 187 ns against the budget of 60 ns, and the delay is 126 to 209 ns against 200 ns (8 of 92 steps over). Both rows are in ``signoff/pending``.
+       mid-substring tap. Open. On the first cut ``comparator.decision_ns`` was 183 ns at tt and 243 ns at ss_hot and ``delay.delay_ns`` reached 586 ns. On the fourth cut's extracted core the comparators decide in 173 to 189 ns against the budget of 60 ns (taps behind 47 kOhm), and the delay is 131 to 215 ns against 200 ns (4 of 96 steps over). Both rows are in ``signoff/pending``.
    * - R2
      - ss_hot, one-LSB move of vtop at the mid-substring tap: the gate-drain
        overlap of the output-side native is multiplied by the first-stage
@@ -42,7 +42,7 @@ does not exist yet says so.
      - Cascodes keep the pair drains still. String budget 55 ns at ss_hot
        with the real comparators as the load.
      - The dac bench's ``settle_ns`` with both transistor comparators on the
-       taps (project row ``dac_settling``, every corner). Open. ``settle_ns`` is 88 ns at tt and 92 ns at ss_hot against 55 ns. Both taps move together through about 120 kOhm at mid-substring. In ``signoff/pending``.
+       taps (project row ``dac_settling``, every corner). Closed. The cascodes did not keep the pair drains still (the comparators present 1.12 to 1.22 pF), so the string's units are two bars in parallel and both taps move together through about 47 kOhm at mid-substring. ``settle_ns`` is 36.8 to 49.7 ns over the four corners against 55 ns.
    * - R3
      - tt, a 10-LSB step landing half an LSB past a level: the first stage
        is still past its trip when the holdoff ends, so the controller
@@ -133,7 +133,7 @@ reads an equalized first stage as asserted, is the part of R10 that held.
        one cell. A divider of 16 identical units across each MSB unit gives
        the node one LSB below each MSB node for LSB position 0.
      - The step bench (``step_tokens``, every corner) and the dac bench's
-       ``guard_error_pct`` (``dac_guard``, every corner). Closed for the guard. ``guard_error_pct`` is 0.50 to 1.53 % of an LSB over the four corners and at most 2.26 % in 10 samples at tt, against 3 %. ``step.token_error`` is 0 at tt, ss_cold and ss_hot, and 6 at ff_hot in a single run (R11).
+       ``guard_error_pct`` (``dac_guard``, every corner). Closed for the guard. ``guard_error_pct`` is 0.50 to 1.53 % of an LSB over the four corners and at most 2.26 % in 10 samples at tt, against 3 %. ``step.token_error`` is 0 at tt, ss_cold and ss_hot, and 2 at ff_hot (R11).
    * - R10
      - tt, 100 mismatch samples with the input 0.1 LSB inside the window
        when ``start`` falls: the common-source stage leaving its reset pulled
@@ -143,10 +143,10 @@ reads an equalized first stage as asserted, is the part of R10 that held.
      - The second stage keeps its current while ``start`` is high. A pfet
        holds its output at the deasserted rail, so its tail does not move
        when the clamp lets go.
-     - The re-arm bench with both taps behind 94 kOhm, the input 0.5 and
+     - The re-arm bench with both taps behind the string's resistance, the input 0.5 and
        0.1 LSB inside the window, at every corner and in 100 samples at tt
        (``rearm_false``, ``rearm_margin`` and their mismatch rows).
-       Closed. No false assertion at any corner or in any of 100 samples at tt on the extracted core. ``rearm_margin_mv`` is 0.29 to 0.37 mV at the four corners and at least 0.2 mV in each of the 100 samples. On the first drawn core the ``start`` line coupled 1.5 to 2.3 fF onto the taps and gave a false assertion at tt; the line now runs clear of them.
+       Closed. No false assertion at any corner or in any of 100 samples at tt on the extracted core. ``rearm_margin_mv`` is 0.27 to 0.32 mV at the four corners and at least 0.275 mV in each of the 100 samples (taps behind 47 kOhm since the fourth cut, the string's own resistance). On the first drawn core the ``start`` line coupled 1.5 to 2.3 fF onto the taps and gave a false assertion at tt; the line now runs clear of them.
    * - R11
      - Any corner, a 10-LSB step landing 0.1 LSB past a level: a systematic
        trip of 0.31 mV or more beyond its tap never crosses the last level.
@@ -154,7 +154,7 @@ reads an equalized first stage as asserted, is the part of R10 that held.
      - Systematic trip, offset plus half the hysteresis, at most 0.2 mV at
        every corner.
      - The offset bench's ``trip_mv`` (``comparator_trip``, every corner)
-       and the step bench at every corner. Closed for the trip. ``trip_mv`` is 0.074 to 0.170 mV over the four corners on the extracted core. The step bench gives no token error at tt, ss_cold and ss_hot, and 6 extra tokens at ff_hot in a single run after the reset change of the design notes, a miss not yet traced (in ``signoff/pending``).
+       and the step bench at every corner. Closed for the trip. ``trip_mv`` is 0.017 to 0.047 mV over the four corners on the extracted core. The step bench gives no token error at tt, ss_cold and ss_hot. At ff_hot a landing 0.1 LSB short of a level draws one early token and one back, because the seeded noise of 140 uV rms meets 0.26 mV of margin there (in ``signoff/pending``).
    * - R12
      - tt, ``rst_n`` pulled low 10 ns into a token and released at 30 ns
        with ``inc`` high: the controller re-armed at once, took the late
@@ -176,7 +176,7 @@ reads an equalized first stage as asserted, is the part of R10 that held.
      - Guard budget 3 % of an LSB at every code, bottom MSB switches of
        150 Ohm or less at ss_cold.
      - The dac bench's ``guard_error_pct`` at every corner and in 10
-       mismatch samples. Closed, as R9: at most 1.53 % over the corners and 2.26 % in samples, against 3 %.
+       mismatch samples. Closed, as R9: at most 1.31 % over the corners and 1.77 % in samples, against 3 %.
    * - R14
      - The budgets: 13.5 uA left 0.7 uW under the idle stretch, and the
        first cut's signoff run took 274 CPU-minutes against about 240 for
@@ -186,7 +186,7 @@ reads an equalized first stage as asserted, is the part of R10 that held.
      - Idle ceiling 13.9 uA at tt, a shorter hold walk, and the cost of each
        bench timed on the revised netlists.
      - The CPU time of each bench in the README, and ``ci_time`` in
-       ``signoff/pending`` while CI does not fit. Open. The hold walk is 146 tokens instead of 175, and ``make test`` took 75 minutes on 8 cores. The models configuration's bench runs took 441 minutes in all, 202 of them in the 14 hold runs (README). No solver setting tried left every figure within 1 % of a reference run.
+       ``signoff/pending`` while CI does not fit. Open. The hold walk is 146 tokens instead of 175, and ``make test`` took 79 minutes on 8 cores. The models configuration's bench runs took 494 minutes in all, 200 of them in the 14 hold runs (README). No solver setting tried left every figure within 1 % of a reference run.
    * - R15
      - The delay row judged on schematic comparators, although the
        specification asks for extracted ones: two comparator inputs on
@@ -199,7 +199,7 @@ reads an equalized first stage as asserted, is the part of R10 that held.
        corner.
      - ``signoff/bootick.toml`` gives ``comparator_core`` its layout, and
        ``signoff/core.toml`` signs the drawn core off for DRC, LVS and the
-       offset rows. Built, and the row is open. The core passes DRC (KLayout and Magic), LVS and extraction in ``signoff/core.toml``. On the third cut's extracted core the delay is 126 to 209 ns over the four corners (worst at ss_hot) against 200 ns, with the comparators deciding in 179 to 187 ns. In ``signoff/pending``.
+       offset rows. Built, and the row is open. The core passes DRC (KLayout and Magic), LVS and extraction in ``signoff/core.toml``. On the fourth cut's extracted core the delay is 131 to 215 ns over the four corners (worst at ss_hot) against 200 ns, with the comparators deciding in 173 to 189 ns. In ``signoff/pending``.
    * - R16
      - ``code`` switches just after ``change`` rises, so a processor that
        captures ``code`` on the token's edge reads the old state or a mix
@@ -212,4 +212,4 @@ reads an equalized first stage as asserted, is the part of R10 that held.
        ``change`` rising at the ports (``code_setup``, at least 2 ns at
        every corner). The register and encoder delays that the zero-delay
        RTL lacks are timed by the logic's flow, which is not built yet.
-       Closed on the netlist: the least time from the code outputs settled to ``change`` rising is 2.84 to 3.38 ns at tt, ss_cold and ss_hot, and 2.52 ns at ff_hot in a single run after the reset change.
+       Closed on the netlist: the least time from the code outputs settled to ``change`` rising is 2.51 to 3.14 ns over the four corners.
