@@ -199,7 +199,8 @@ Early trip gave extra tokens at ff_hot
    ff_hot a w=3, w=4 or w=6 starve device gave a trip of 0.089, 0.015 and
    0.057 mV, an l=3 inverter pfet 0.073 mV, and a pfet and starve device
    both twice as strong 0.14 mV. The pfet is l=3: trips of 0.024 to
-   0.067 mV at the four corners, and the delay bench at ss_hot rose from at
+   0.067 mV at the four corners on those copies (0.017 to 0.047 mV in the
+   make test of commit bff45ff), and the delay bench at ss_hot rose from at
    most 208.9 to 227.6 ns, because the comparator no longer fires early.
 
 Stronger starve device rang with the taps
@@ -357,8 +358,8 @@ Tap settling with both taps moving
    loads) takes about 40 ns at ss_cold, and 56 to 74 ns with the transistor
    comparators. Settling rose from 45 to 62 ns at tt when the comparator's
    tail gained its 10 pF capacitor, because the tail no longer follows the
-   input and the whole gate capacitance loads the taps. Open, with the
-   comparators' input capacitance.
+   input and the whole gate capacitance loads the taps. The halved units of
+   the fourth cut closed it (below).
 
 Taps settled too slowly behind 12 kOhm units
    With about 1.2 pF of comparator input on each tap, the 750 Ohm and
