@@ -47,11 +47,15 @@ stimuli:
 signoff: logic layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# both configurations run whole even when the first fails, and the unit
-# tests run last so that their count line closes the output
+# both configurations run whole even when one fails; the short core
+# configuration runs beside the long one, and its output is printed after it;
+# the unit tests run last so that their count line closes the output
 test: logic layout
-	@status=0; \
-	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@status=0; mkdir -p build; \
+	signoff run signoff/core.toml > build/core.signoff.log 2>&1 & core=$$!; \
+	signoff run signoff/bootick.toml || status=1; \
+	wait $$core || status=1; \
+	echo "signoff run signoff/core.toml:"; cat build/core.signoff.log; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	tclsh tests/all.tcl || status=1; \
 	exit $$status

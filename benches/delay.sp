@@ -1,6 +1,7 @@
 Bootick delay bench: 2 mV overdrive steps on the whole circuit
 .include cells/bootick.spice
 .include benches/loop_harness.spice
+.include benches/input_noise.spice
 .include benches/stimuli/delay.spice
 .model bootick_logic d_cosim simulation="$ROOT/build/logic/bootick_cosim.so"
 

@@ -1,16 +1,10 @@
 * whole-circuit harness shared by the loop benches: supplies, references,
 * bias current, source impedance, acknowledge responder and loads; each bench
-* adds its input, reset and acknowledge select
+* adds its input at node noisy (benches/input_noise.spice adds the seeded
+* noise to a source at node signal), its reset and its acknowledge select
 
 .param lsb=3.125m vrefl_level=0.2 vrefh_level=0.6
 .param tack_fast=1n tack_slow=50n
-* input noise: the comparators' input noise estimated from .noise by the
-* offset bench on the extracted core (make test on commit 31a4b9c,
-* noise_uv = 82 at tt, 67 at ss_cold, 92 at ss_hot and 103 at ff_hot;
-* 96, 77, 106 and 121 with the 6 uA first stage), rounded up and chosen by the
-* corner's temperature and supply, held for 100 ns a sample, about the first
-* stage's bandwidth
-.param noise_step=100n
 
 .csparam vrefl={vrefl_level}
 .csparam vddd_level={vddd}
@@ -28,10 +22,6 @@ ibias vdda ibias 1u
 rbias_out vdda ibias 100meg
 
 * sensor through 10 kOhm
-* seeded gaussian samples; they start 7.3 ns late because a noise breakpoint
-* that falls on a stimulus breakpoint stops the transient with "timestep too small"
-vnoise_unit noise_unit 0 trrandom(2 {noise_step} 7.3n 1 0)
-bnoise signal noisy v = v(noise_unit) * (temper < 0 ? 80u : (temper > 50 ? ({vdd} > 1.9 ? 140u : 120u) : 100u))
 rsource noisy vin 10k
 
 * acknowledge responder, four-phase, 1 ns or 50 ns as ack_select_unit says

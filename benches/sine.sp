@@ -1,6 +1,7 @@
 Bootick sine bench: one period of a full-scale 5 kHz sine on the whole circuit
 .include cells/bootick.spice
 .include benches/loop_harness.spice
+.include benches/input_noise.spice
 .model bootick_logic d_cosim simulation="$ROOT/build/logic/bootick_cosim.so"
 
 * 62.5 LSB about T(64), so each peak lies half an LSB from the nearest trip

@@ -1,6 +1,7 @@
 Bootick span bench: both rails and a full-span step on the whole circuit
 .include cells/bootick.spice
 .include benches/loop_harness.spice
+.include benches/input_noise.spice
 .include benches/stimuli/span.spice
 .model bootick_logic d_cosim simulation="$ROOT/build/logic/bootick_cosim.so"
 vack_select ack_select_unit 0 0

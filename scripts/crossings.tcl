@@ -70,6 +70,50 @@ proc crossings::parse_figures {output bench corner} {
   return $figures
 }
 
+# every "name = number" line of a run's log, the last value of each name;
+# ngspice's own measure lines carry more fields, and only the value is kept
+proc crossings::read_run_log {path} {
+  if {![file readable $path]} {
+    fail "cannot read $path"
+  }
+  set channel [open $path r]
+  set text [read $channel]
+  close $channel
+  set figures [dict create]
+  foreach line [split $text \n] {
+    if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)} $line -> name value]} {
+      dict set figures $name $value
+    }
+  }
+  return $figures
+}
+
+# the figures that the summary line left out, from the run's own log in the
+# folder that signoff sim names ("runs in FOLDER"); a count that the log
+# cannot make up is an error
+proc crossings::complete_figures {figures output bench corner} {
+  if {![dict exists $figures left_out]} {
+    return $figures
+  }
+  set count [dict get $figures left_out]
+  if {![regexp -line {runs in (\S+)\s*$} $output -> folder]} {
+    fail "$bench $corner: signoff sim named no run folder for the $count figures left out"
+  }
+  set logged [read_run_log [file join $folder $bench $corner run.log]]
+  dict unset figures left_out
+  set added 0
+  dict for {name value} $logged {
+    if {![dict exists $figures $name]} {
+      dict set figures $name $value
+      incr added
+    }
+  }
+  if {$added < $count} {
+    fail "$bench $corner: the run's log holds $added of the $count figures left out"
+  }
+  return $figures
+}
+
 proc crossings::judge {rows bench name value} {
   if {![dict exists $rows $bench.$name]} {
     return ""
@@ -95,6 +139,7 @@ proc crossings::run {output} {
   append text "Each block bench was run once at each crossing of supply, temperature and\n"
   append text "passives against transistors that the specification's ranges allow, with\n"
   append text "``signoff sim $config BENCH --corner CORNER --samples 0``.\n"
+  append text "Figures that the command's summary line leaves out are read from the run's own log.\n"
   append text "A figure that has a row in the project's configurations is judged against it.\n\n"
   foreach bench $benches {
     append text "$bench\n[string repeat - [string length $bench]]\n\n"
@@ -107,6 +152,11 @@ proc crossings::run {output} {
         append text ": the run failed ($last)\n\n"
         continue
       }
+      if {[catch {complete_figures $figures $result $bench $corner} completed]} {
+        append text ": the run's figures could not all be read ($completed)\n\n"
+        continue
+      }
+      set figures $completed
       append text "\n\n"
       dict for {name value} $figures {
         set verdict [judge $rows $bench $name $value]

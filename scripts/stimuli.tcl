@@ -65,21 +65,22 @@ proc stimuli::csparam {name value} {
 }
 
 # nine DC levels, each held 10 us after 1.5 us plus 0.6 us a token of
-# settling, on the shortest walk that reaches both rails: a large step up
-# landing 1 mV past the crossing from code 111 to 112, the top rail, rst_n
-# back to code 64 and a large step down to the bottom rail, then small moves
-# about the segment boundary at code 16, two of them inside the window
+# settling, on the shortest walk that reaches both rails (127 tokens): mid-scale,
+# a large step up landing 1 mV past the crossing from code 111 to 112, small
+# moves about that segment boundary (the first and the fourth inside the
+# window), the top rail, rst_n back to code 64 with a large step down to the
+# bottom rail, and half an LSB above the bottom of the span
 proc stimuli::hold {} {
   set levels [list \
     [list [level 64 0.5] 0 no] \
     [list [level 112 0 0.001] 48 no] \
-    [list 0.61 15 no] \
+    [list [level 111 0.5] 0 no] \
+    [list [level 110 0.5] 1 no] \
+    [list [level 113 0.5] 2 no] \
+    [list [level 112 0.5] 0 no] \
+    [list 0.61 14 no] \
     [list 0.19 64 yes] \
-    [list [level 16 0.5] 16 no] \
-    [list [level 15 0.5] 0 no] \
-    [list [level 14 0.5] 1 no] \
-    [list [level 17 0.5] 2 no] \
-    [list [level 16 0.5] 0 no]]
+    [list [level 0 0.5] 0 no]]
   set text [header hold]
   set t 3e-6
   set points [list [list 0 [lindex $levels 0 0]]]

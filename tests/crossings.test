@@ -35,4 +35,28 @@ test judge-garbled {a figure that is no number is missed} -body {
   crossings::judge [dict create holdoff.holdoff_ns {250 400}] holdoff holdoff_ns nan
 } -result missed
 
+test run-log-known-answer {each name's last value is read, with ngspice's own fields dropped} -body {
+  crossings::read_run_log [file join $cases crossings_run rearm tt run.log]
+} -result {t_up 1.600000e-05 inc_d 6.900000e-06 rearm_margin_mv 0.29 false_assertions 0}
+
+test run-log-missing {a missing run log fails} -body {
+  crossings::read_run_log [file join $cases crossings_run rearm ss_cold run.log]
+} -returnCodes error -match glob -result {cannot read*}
+
+test complete-left-out {the figures left out of the summary are added from the run's log} -body {
+  set output "rearm tt: t_up=1.6e-05, inc_d=6.9e-06 and 2 more\nNot a sign-off. runs in [file join $cases crossings_run]"
+  set figures [crossings::parse_figures $output rearm tt]
+  crossings::complete_figures $figures $output rearm tt
+} -result {t_up 1.6e-05 inc_d 6.9e-06 rearm_margin_mv 0.29 false_assertions 0}
+
+test complete-short-log {a log that holds fewer figures than were left out fails} -body {
+  set output "rearm tt: t_up=1.6e-05 and 4 more\nNot a sign-off. runs in [file join $cases crossings_run]"
+  crossings::complete_figures [crossings::parse_figures $output rearm tt] $output rearm tt
+} -returnCodes error -match glob -result {*holds 3 of the 4 figures left out}
+
+test complete-no-folder {figures left out with no run folder named fail} -body {
+  set output "rearm tt: t_up=1.6e-05 and 2 more"
+  crossings::complete_figures [crossings::parse_figures $output rearm tt] $output rearm tt
+} -returnCodes error -match glob -result {*named no run folder*}
+
 cleanupTests
