@@ -558,6 +558,36 @@ Solver settings tried for run time
    stretch of the delay bench spent 88 of its 135 s loading the matrix
    (4.2 ms a load, about 550 transistors), 3 iterations a time point.
 
+Seeded noise sized from an earlier comparator
+   The loop benches injected 100, 80, 120 and 140 uV rms at tt, ss_cold,
+   ss_hot and ff_hot, the estimates of the 6 uA first stage rounded up,
+   while the offset bench on the present extracted core estimates 80.0, 64.3,
+   89.3 and 99.8 uV (``signoff sim signoff/bootick.toml offset --corner C
+   --samples 0`` at each corner on commit 1b3cf4d). The noise is now 80, 80,
+   100 and 100 uV, the present estimates rounded up to the next 20 uV, and
+   lives in ``benches/input_noise.spice`` so that a bench reading its noise
+   from a file can leave it out. The step bench at ff_hot, whose token row is
+   missed, gives the same figures with either noise: 147 tokens against the
+   ideal quantizer's 145 and a code setup of 2.512 ns, with 140 uV (``make
+   test`` on commit bff45ff) and with 100 uV (``signoff sim
+   signoff/bootick.toml step --corner ff_hot`` on commit f943111).
+
+Hold walk longer than its levels need
+   The hold walk spent 16 tokens climbing from the bottom rail to the segment
+   boundary at code 16, of 146 in all, in each of its 14 runs. The small
+   moves now sit about the boundary at code 112, which the walk passes on
+   its way to the top rail, and the ninth level is half an LSB above the
+   bottom of the span. The walk is 129 tokens: the 127 that reach both rails
+   with one reset between them, and two more for the small moves.
+
+Figures left out of the crossings record
+   ``signoff sim`` prints a bench's figures on one summary line and cuts it
+   short with "and N more", so the comparator bench's input capacitance and
+   the re-arm bench's margin and false assertions were missing from
+   ``doc/crossings.rst``. ``scripts/crossings.tcl`` now reads the left-out
+   figures from the run's own log, and records a run whose log holds fewer
+   figures than were left out as failed.
+
 Layout
 ------
 

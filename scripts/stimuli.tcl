@@ -65,7 +65,7 @@ proc stimuli::csparam {name value} {
 }
 
 # nine DC levels, each held 10 us after 1.5 us plus 0.6 us a token of
-# settling, on the shortest walk that reaches both rails (127 tokens): mid-scale,
+# settling, on a walk of 129 tokens, two more than reaching both rails needs: mid-scale,
 # a large step up landing 1 mV past the crossing from code 111 to 112, small
 # moves about that segment boundary (the first and the fourth inside the
 # window), the top rail, rst_n back to code 64 with a large step down to the
