@@ -588,6 +588,57 @@ Figures left out of the crossings record
    figures from the run's own log, and records a run whose log holds fewer
    figures than were left out as failed.
 
+Model bench
+-----------
+
+These were met while building the model bench (``scripts/model_bench.tcl``
+and the decks under ``benches/model``), from ``signoff sim`` runs of it at
+tt, ss_cold and ss_hot.
+
+Noise and input capacitance read on asserted comparators
+   The small-signal deck first held each input 50 uV inside its trip, as the
+   offset bench holds it for the supply current. At ss_cold both outputs
+   landed asserted there, and the estimate read 126 uV and 5.8 pF, about
+   twice the figures of a comparator at rest. Each input now rests 100 uV
+   outside its comparator's hysteresis band, and the deck fails unless both
+   outputs are low at that point.
+
+Holdoff measured with a handshake that flipped
+   A start pulse handed back by a latch when ready rises flipped on a
+   solver jump at a 1 ns step, as the holdoff bench's own note says. The
+   deck holds start for a fixed 1 us, and runs again with 10 us when ready
+   has not risen, so a timer ten times too slow (the planted fault reads
+   2804 ns at tt) is measured and not reported as a crash.
+
+Logic flow
+----------
+
+These were met while bringing the logic through the stock flow
+(``flow/run.tcl``), each in a run of ``tclsh flow/run.tcl``.
+
+Delay cells left without supplies
+   The ten delay cells that make ``change`` are dont-touch so that no repair
+   removes them, and the flow's global connection skips dont-touch cells
+   (ODB-0383), so the first routed database had all eleven cells with their
+   supply pins open. The supplies are now connected before the cells are
+   locked, and the timing script fails on an open supply pin of the chain.
+
+Clock-tree build refused a locked cell
+   Clock-tree synthesis moves the first delay cell, which hangs on the
+   strobe's net, and stopped with ODB-0370 while it was dont-touch. It is
+   released for that step alone and locked again after it.
+
+Registers left unclocked by the loop breaker
+   ``shift`` feeds its own clock back through ``armed`` and ``fire``, and
+   OpenSTA cut that loop at the gate through which the token reaches the
+   start latch and the fire gate, so the shift flip-flop and the start latch
+   were reported unclocked. Each storage element now has a 100 ns clock on
+   its own enable (the shift flip-flop's Q and clock pins and both latches'
+   gates), and the flow fails unless ``check_setup -no_clock
+   -unconstrained_endpoints`` reports nothing. This OpenSTA has no
+   ``-unclocked`` option (STA-0562), and ``-no_clock`` is its check for
+   unclocked register and latch pins.
+
 Layout
 ------
 

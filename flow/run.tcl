@@ -133,7 +133,7 @@ foreach {corner lib} $corners {
         }
         lappend printed ${name}_${corner}_ns [dict get $signoff $name]
     }
-    foreach name {change_margin direction_margin} {
+    foreach name {change_margin direction_margin direction_setup_margin} {
         if {![dict exists $margins $name]} {
             fail "$corner: no $name figure"
         }

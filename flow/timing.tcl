@@ -154,7 +154,33 @@ if {$::env(TIMING_MODE) eq "signoff"} {
         fail "check_setup found unclocked storage or unconstrained endpoints"
     }
 
-    figure setup_slack [ns [sta::worst_slack_cmd max]]
+    # worst setup slack, with each borrowing latch counted by what is left
+    # of its window; OpenSTA shows a latch whose data arrives while its gate
+    # is open at slack 0, and the paths that carry the borrowed time on from
+    # its output are timed at their own endpoints
+    sta::set_report_path_format full
+    sta::set_report_path_digits 4
+    set setup_worst 1e30
+    set path_ends [find_timing_paths -path_delay max -group_path_count 10000 -endpoint_path_count 10]
+    if {[llength $path_ends] == 0} {
+        fail "no constrained setup paths"
+    }
+    foreach path_end $path_ends {
+        set slack [ns [$path_end slack]]
+        if {[$path_end is_latch_check]} {
+            set report [capture sta::report_path_end $path_end]
+            if {![regexp -line {^\s*max time borrow\s+(\S+)\s*$} $report -> borrow_limit]
+                || ![regexp -line {^\s*actual time borrow\s+(\S+)\s*$} $report -> borrow]
+                || ![string is double -strict $borrow_limit] || ![string is double -strict $borrow]} {
+                fail "unread time borrowing at [get_full_name [$path_end pin]]: $report"
+            }
+            if {$borrow > 0 && $slack >= 0} {
+                set slack [expr {$borrow_limit - $borrow}]
+            }
+        }
+        set setup_worst [expr {min($setup_worst, $slack)}]
+    }
+    figure setup_slack $setup_worst
     figure hold_slack [ns [sta::worst_slack_cmd min]]
 
     # electrical limits; the kit sets no fanout limit, and the fanout
@@ -269,6 +295,9 @@ if {$::env(TIMING_MODE) eq "signoff"} {
     set_timing_derate -late -cell_delay 1.05
     set_timing_derate -late -net_delay 1.05
 
+    # the ring and chain registers' setup time takes the late derate as well
+    set_timing_derate -late -cell_check 1.05
+
     set latch_q [get_pins "$latch_name/Q"]
     create_clock -name probe -period 100 -waveform {0 50} $latch_q
     create_generated_clock -name token -source [get_pins "$token_name/CLK"] \
@@ -291,6 +320,7 @@ if {$::env(TIMING_MODE) eq "signoff"} {
 
     # earliest token edge at the ring and chain clock pins
     set edge_early 1e30
+    set register_edge [dict create]
     foreach path_end [find_timing_paths -to $ring_data -path_delay max -group_path_count 1000 \
                           -endpoint_path_count 10 -unconstrained] {
         set target [$path_end target_clk_path]
@@ -299,21 +329,42 @@ if {$::env(TIMING_MODE) eq "signoff"} {
         }
         set time [ns [expr {[$target arrival] - [[$path_end target_clk_edge] time]}]]
         set edge_early [expr {min($edge_early, $time)}]
+        set register [get_full_name [get_cells -of_objects [$path_end pin]]]
+        if {![dict exists $register_edge $register] || $time < [dict get $register_edge $register]} {
+            dict set register_edge $register $time
+        }
+    }
+    if {[dict size $register_edge] != [llength $ring_registers]} {
+        fail "the token reaches [dict size $register_edge] of [llength $ring_registers] ring and chain clock pins"
     }
     figure shift_edge_early $edge_early
 
-    # latest direction at the ring and chain data pins, and at the port
+    # latest direction at the ring and chain data pins, and at the port;
+    # each register's own edge less its setup time
     set direction_late -1e30
     set port_late -1e30
+    set capture_margin 1e30
+    set register_setup [dict create]
     foreach {from offset} {-rise_from 0 -fall_from 50} {
         foreach path_end [find_timing_paths $from [get_clocks probe] -to $ring_data -path_delay max \
-                              -group_path_count 1000 -endpoint_path_count 1 -unconstrained] {
-            set direction_late [expr {max($direction_late, [ns [$path_end data_arrival_time]] - $offset)}]
+                              -group_path_count 1000 -endpoint_path_count 4 -unconstrained] {
+            set arrival [expr {[ns [$path_end data_arrival_time]] - $offset}]
+            set direction_late [expr {max($direction_late, $arrival)}]
+            set register [get_full_name [get_cells -of_objects [$path_end pin]]]
+            if {![$path_end is_check] || ![dict exists $register_edge $register]} {
+                fail "direction reaches $register without a setup check against the token"
+            }
+            set setup [ns [$path_end margin]]
+            dict set register_setup $register 1
+            set capture_margin [expr {min($capture_margin, [dict get $register_edge $register] - $setup - $arrival)}]
         }
         foreach path_end [find_timing_paths $from [get_clocks probe] -to [get_ports direction] \
                               -path_delay max -unconstrained] {
             set port_late [expr {max($port_late, [ns [$path_end data_arrival_time]] - $offset)}]
         }
+    }
+    if {[dict size $register_setup] != [llength $ring_registers]} {
+        fail "direction reaches [dict size $register_setup] of [llength $ring_registers] ring and chain data pins"
     }
     figure direction_data_late $direction_late
     figure direction_port_late $port_late
@@ -333,6 +384,7 @@ if {$::env(TIMING_MODE) eq "signoff"} {
 
     figure change_margin [expr {$change_early - max($code_late, $port_late)}]
     figure direction_margin [expr {$edge_early - $direction_late}]
+    figure direction_setup_margin $capture_margin
 
 } else {
     fail "unknown TIMING_MODE $::env(TIMING_MODE)"

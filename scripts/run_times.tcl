@@ -1,7 +1,8 @@
 # Wall-clock minutes of each bench's runs in a signoff run folder, from the
-# times at which each run's deck was written and its last file was touched.
-# Each ngspice run is single-threaded, so on a machine that runs no more
-# jobs than it has cores this is the run's CPU time.
+# times at which each run's deck (or a command bench's command line) was
+# written and its last file, in any folder below it, was touched. Each
+# ngspice run is single-threaded, so on a machine that runs no more jobs than
+# it has cores this is the run's CPU time.
 #
 #   tclsh scripts/run_times.tcl build/signoff/NAME
 
@@ -9,6 +10,18 @@ namespace eval run_times {}
 
 proc run_times::fail {message} {
   return -code error -errorcode BOOTICK $message
+}
+
+# latest modification time of any file at or below folder
+proc run_times::last_touched {folder} {
+  set latest 0
+  foreach path [glob -nocomplain -types f -directory $folder *] {
+    set latest [expr {max($latest, [file mtime $path])}]
+  }
+  foreach child [glob -nocomplain -types d -directory $folder *] {
+    set latest [expr {max($latest, [last_touched $child])}]
+  }
+  return $latest
 }
 
 # {bench {runs total_minutes longest_minutes}} over BENCH/RUN folders
@@ -24,14 +37,15 @@ proc run_times::collect {folder} {
     set longest 0.0
     foreach run [glob -nocomplain -types d -directory $bench *] {
       set deck [file join $run run.sp]
-      if {![file exists $deck]} {
-        fail "$run has no run.sp"
+      set command [file join $run command.log.cmd]
+      if {[file exists $deck]} {
+        set begin [file mtime $deck]
+      } elseif {[file exists $command]} {
+        set begin [file mtime $command]
+      } else {
+        fail "$run has no run.sp or command.log.cmd"
       }
-      set begin [file mtime $deck]
-      set end $begin
-      foreach path [glob -nocomplain -types f -directory $run *] {
-        set end [expr {max($end, [file mtime $path])}]
-      }
+      set end [expr {max($begin, [last_touched $run])}]
       set minutes [expr {($end - $begin) / 60.0}]
       incr runs
       set total [expr {$total + $minutes}]

@@ -43,6 +43,22 @@ test times-no-deck {a run folder without its deck fails} -body {
   run_times::collect $folder
 } -cleanup {
   file delete -force [file join [::tcltest::temporaryDirectory] times_broken]
-} -returnCodes error -match glob -result {*has no run.sp}
+} -returnCodes error -match glob -result {*has no run.sp or command.log.cmd}
+
+test times-command-bench {a command bench is timed from its command line to its last file, in any folder below} -body {
+  set folder [file join [::tcltest::temporaryDirectory] times_command]
+  file delete -force $folder
+  set run [file join $folder spec flow tt]
+  file mkdir [file join $run results deep]
+  close [open [file join $run command.log.cmd] w]
+  close [open [file join $run command.log] w]
+  close [open [file join $run results deep final.odb] w]
+  file mtime [file join $run command.log.cmd] 1000
+  file mtime [file join $run command.log] 1030
+  file mtime [file join $run results deep final.odb] 1090
+  dict get [run_times::collect $folder] flow
+} -cleanup {
+  file delete -force [file join [::tcltest::temporaryDirectory] times_command]
+} -result {1 1.5 1.5}
 
 cleanupTests
