@@ -8,7 +8,7 @@ COSIM := build/logic/bootick_cosim.so
 LAYOUT := build/layout/comparator_core.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all logic layout layout-plot unit stimuli signoff test sim crossings plot-tools clean
+.PHONY: all logic layout layout-plot unit stimuli signoff test sim crossings records plot-tools clean
 
 all: logic layout
 
@@ -69,6 +69,12 @@ crossings: logic
 sim: logic layout plot-tools
 	signoff sim signoff/bootick.toml sine --corner tt
 	tclsh scripts/plot_sine.tcl build/signoff/bootick.sim.sine/spec/sine/tt doc/sine_tt.png
+
+# the model's long records at three corners, each with its own block runs,
+# two corners at a time; the document and the spectrum plot are written even
+# when a record fails, and the target then fails
+records: layout plot-tools
+	tclsh scripts/records.tcl
 
 clean:
 	rm -rf build

@@ -9,8 +9,10 @@ result. The results of R1 to R8 come from ``signoff run
 signoff/bootick.toml`` (``make test``) on a clean clone of commit ebc2894 on
 2026-12-20, on the first cut's schematic. The results of the second round
 come from ``make test`` on a clean clone of commit bff45ff on 2026-12-21,
-the fourth cut, with the comparator core extracted from its layout. A finding whose test
-does not exist yet says so.
+the fourth cut, with the comparator core extracted from its layout. Results
+that name the model, the logic bench or the flow, and the third round, come
+from ``make test`` on a clean clone of commit @CI@ on 2026-12-22 unless a
+single run is named. A finding whose test does not exist yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -63,8 +65,9 @@ does not exist yet says so.
        after ``ready`` has risen and the handshake is over, and re-arm
        waits for ``ready`` to fall.
      - The delay and ramp benches with the acknowledge after 1 ns and after
-       50 ns. The Icarus logic bench with acknowledge delays from 0 to
-       50 ns comes with the model and is not built yet. The delay and ramp benches give exactly one token for each crossing with both acknowledge delays at every corner run (``delay.tokens`` 24, ``ramp.token_error`` 0).
+       50 ns, and the Icarus logic bench (``logic_bench``) with the
+       acknowledge after every pair of 0, 1, 2, 5, 20 and 50 ns and then
+       after seeded delays of 0 to 50 ns. Closed. The delay and ramp benches give exactly one token for each crossing with both acknowledge delays at every corner run (``delay.tokens`` 24, ``ramp.token_error`` 0), and the logic bench counts no failure. Its planted fault, a ``start`` that falls without waiting for ``ready``, gives 2020 failures.
    * - R5
      - tt, 2 kOhm MSB units, 256 kOhm substring and 1 kOhm switches: the
        substring's load and the switch drops land in the step at each
@@ -90,8 +93,11 @@ does not exist yet says so.
        whole 2-token allowance.
      - major
      - A test sine of 62.5 LSB about T(64).
-     - The sine bench uses 62.5 LSB. The agreement bench comes with the
-       model and is not built yet.
+     - The sine bench uses 62.5 LSB. The agreement bench
+       (``model_agreement``, tt) runs the transistors and the model from one
+       seeded input file and prints, for each peak, the code that each side
+       reached. Closed. Both sides reach codes 126 and 2 at the peaks, as
+       the ideal quantizer does, and issue 247 tokens each.
    * - R8
      - Reset sets only the code and ``change``, so ``direction`` and the
        controller's state are unknown until the first token.
@@ -99,8 +105,10 @@ does not exist yet says so.
      - ``rst_n`` clears ``direction``, ``change``, ``start`` and every
        controller state, and sets code 64.
      - Every flop and the direction latch in the RTL reset on ``rst_n``.
-       Every whole-circuit bench starts from a reset. The Icarus reset test
-       over every output comes with the model and is not built yet.
+       Every whole-circuit bench starts from a reset, and the Icarus reset
+       test (``logic_reset``) counts unknown values on every output of the
+       model and of the logic after 40 reset pulses. Closed: no unknown
+       output.
 
 Second round
 ------------
@@ -154,7 +162,7 @@ reads an equalized first stage as asserted, is the part of R10 that held.
      - Systematic trip, offset plus half the hysteresis, at most 0.2 mV at
        every corner.
      - The offset bench's ``trip_mv`` (``comparator_trip``, every corner)
-       and the step bench at every corner. Closed for the trip. ``trip_mv`` is 0.017 to 0.047 mV over the four corners on the extracted core. The step bench gives no token error at tt, ss_cold and ss_hot. At ff_hot a landing 0.1 LSB short of a level draws one early token and one back, because the seeded noise of 140 uV rms meets 0.26 mV of margin there (in ``signoff/pending``).
+       and the step bench at every corner. Closed for the trip. ``trip_mv`` is 0.017 to 0.047 mV over the four corners on the extracted core. The step bench gives no token error at tt, ss_cold and ss_hot. At ff_hot a landing 0.1 LSB short of a level draws one early token and one back, with 140 uV rms of seeded noise and with the present 100 uV alike (R27, in ``signoff/pending``).
    * - R12
      - tt, ``rst_n`` pulled low 10 ns into a token and released at 30 ns
        with ``inc`` high: the controller re-armed at once, took the late
@@ -165,9 +173,9 @@ reads an equalized first stage as asserted, is the part of R10 that held.
        for ``ack`` low and ``ready`` high, lowers ``start``, waits for
        ``ready`` low and only then arms.
      - The step bench's reset in the middle of a run of tokens
-       (``reset_code``, ``reset_change``, every corner). The Icarus cases
-       with ``rst_n`` in each phase of both handshakes come with the logic
-       bench and are not built yet. Closed for the step bench: with ``rst_n`` pulled low in the middle of a run of tokens, ``code`` reads 64 and ``change`` is low at every corner, and the loop resumes with one LSB a token. The Icarus cases are open with the logic bench.
+       (``reset_code``, ``reset_change``, every corner), and the Icarus
+       reset test with ``rst_n`` in each of eight phases of both handshakes
+       at widths of 5, 10, 20, 50 and 100 ns. Closed: with ``rst_n`` pulled low in the middle of a run of tokens, ``code`` reads 64 and ``change`` is low at every corner, and the loop resumes with one LSB a token. The reset test finds code 64, ``change``, ``direction`` and ``start`` as they should be after every pulse, and a fresh next token each time.
    * - R13
      - Codes at LSB position 0: vbot sits one MSB switch drop above the MSB
        node while vguard is the unloaded segment below, so the guard is 1.9
@@ -186,7 +194,7 @@ reads an equalized first stage as asserted, is the part of R10 that held.
      - Idle ceiling 13.9 uA at tt, a shorter hold walk, and the cost of each
        bench timed on the revised netlists.
      - The CPU time of each bench in the README, and ``ci_time`` in
-       ``signoff/pending`` while CI does not fit. Open. The hold walk is 146 tokens instead of 175, and ``make test`` took 79 minutes on 8 cores. The models configuration's bench runs took 494 minutes in all, 200 of them in the 14 hold runs (README). No solver setting tried left every figure within 1 % of a reference run.
+       ``signoff/pending`` while CI does not fit. See R20, which carries it on.
    * - R15
      - The delay row judged on schematic comparators, although the
        specification asks for extracted ones: two comparator inputs on
@@ -211,5 +219,157 @@ reads an equalized first stage as asserted, is the part of R10 that held.
      - The step bench's least time from the code outputs settled to
        ``change`` rising at the ports (``code_setup``, at least 2 ns at
        every corner). The register and encoder delays that the zero-delay
-       RTL lacks are timed by the logic's flow, which is not built yet.
-       Closed on the netlist: the least time from the code outputs settled to ``change`` rising is 2.51 to 3.14 ns over the four corners.
+       RTL lacks are timed by the logic's flow (R23).
+       Closed: the least time from the code outputs settled to ``change`` rising is 2.51 to 3.14 ns over the four corners on the netlist, and the routed logic gives ``change`` 6.69 ns after the last code or direction bit at the slow Liberty corner and 2.46 ns at the fast one.
+
+Third round
+-----------
+
+The fourth cut was measured again (waveforms of the comparator bench at
+ss_hot on the extracted core, the pair's own mismatch, the cost of the
+whole-circuit runs), and a further reader went through the plan for the
+model, the logic bench and the flow with the RTL, simulating nothing. R17 to
+R21 come from those runs, R22 to R26 from that reading, and R27 from the
+offset bench at each corner. R17 to R19 belong to the comparator's redesign
+and are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 25 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R17
+     - ss_hot, a step from two LSB below vtop to 2 mV past it: vin carries
+       both comparators' inputs behind the 10 kOhm source, so it crosses
+       vtop about 48 ns after the source steps, and the delay budget had no
+       term for the source.
+     - serious
+     - The delay budget adds 10 kOhm times both input capacitances and the
+       wiring.
+     - The comparator bench is to print the time at which vin crosses each
+       tap beside ``decision_ns``. Open, for the comparator's redesign; that
+       figure is not built yet. The model bench measures the source's time
+       constant at each corner (``source_tau_ns``, 22.7 to 23.9 ns at tt,
+       ss_cold and ss_hot), and the datasheet states it.
+   * - R18
+     - ss_hot, same step: the first-stage outputs balance about 40 ns after
+       vin crosses, and the common-source output then slews about half a
+       volt to the starved inverter's trip, which takes about 77 ns more.
+     - serious
+     - Split the comparator's time into the first stage's traverse and the
+       second stage's swing, each with a budget, and bound the swing by a
+       clamp or regeneration, not by current.
+     - The comparator bench's split times at every corner. Open, for the
+       comparator's redesign; the split is not built yet and
+       ``comparator_decision`` stays in ``signoff/pending``.
+   * - R19
+     - The pair alone gives 0.414 mV sigma at 720 um2 a side, the whole
+       comparator 0.47 mV, so loads, cascodes and the second stage add about
+       0.22 mV.
+     - major
+     - Budget the offset by contributor; with the rest at 0.1 mV the pair
+       can shrink to about 420 um2 a side.
+     - The offset bench is to print the pair's own sigma beside the whole
+       from the same seeds. Open, for the comparator's redesign.
+   * - R20
+     - CI's time: the landings' CI took 72 to 91 minutes and a clean clone
+       103, against CI's limit of 120, before the agreement's second
+       transistor sine, the model and the flow were added.
+     - serious
+     - Plan each run in tokens and still microseconds, keep the hold
+       levels' purposes on the shortest walk, and keep CI under 75 minutes.
+     - The README's run table from ``make test``. The hold walk is 129
+       tokens instead of 146, with the small moves about the segment
+       boundary at code 112 on the way to the top rail. The benches are
+       listed longest first, and the core's configuration runs beside the
+       models configuration. No solver or bridge setting was changed: logic
+       bridges with 1 ns edges ran the ramp bench at tt 4.6 % faster
+       (128 s against 135 s) and moved its tracking error by 0.4 %, which
+       is not worth a reference run of every bench. @CITIME@
+   * - R21
+     - The string's halved units draw 114 to 151 uA from the references,
+       46 to 60 uW, in a mote whose references come from its own supply.
+     - major
+     - State the reference current and power beside the supply power at
+       every corner.
+     - The dac bench's ``iref_ua`` at every corner, in the datasheet's power
+       table beside the hold bench's idle supply power. Closed for the
+       statement; the current returns toward 67 uA only with a faster
+       comparator.
+   * - R22
+     - ``direction`` follows ``inc`` through its latch while armed and
+       flips just before ``fire``; at the 24 ring and chain registers its
+       fan-out races the strobe through the flip-flop and the clock tree,
+       which zero-delay RTL cannot show.
+     - serious
+     - The flow prints the earliest shift edge at the registers' clock pins
+       less the latest ``direction`` at their data pins at both Liberty
+       corners with the 5 % derate, and fails below zero; no hold repair on
+       ``direction`` or ``fire``.
+     - The flow bench's ``direction_margin`` rows, and
+       ``direction_setup_margin`` rows that also take off each register's
+       own derated setup time. Closed: 0.432 and 0.118 ns, and 0.157 and
+       0.047 ns with the setup time, at the slow and fast corners (the
+       fast margin is thin; the worst register is the chain's
+       ``select[5]``).
+   * - R23
+     - ``change`` and its delay cells live in the netlist, not in the RTL,
+       so nothing times ``code`` against ``change`` after the clock tree,
+       and placement may strip cells that are not dont-touch.
+     - serious
+     - The flow's top is the logic with the same ten kit delay cells and
+       buffer, named and dont-touch, and ``change`` as a port; the flow
+       prints the earliest ``change`` less the latest code and direction
+       bit.
+     - The flow bench's ``change_margin`` rows, and its check that the
+       chain is whole with every supply pin connected. Closed: 6.69 ns at
+       slow and 2.46 ns at fast.
+   * - R24
+     - A clock created on the port ``shift`` reaches no register, so every
+       slack prints as infinite.
+     - serious
+     - The clock sits on the Q pin of the flip-flop that makes ``shift``,
+       and the flow fails unless ``check_setup`` finds no unclocked pin
+       and no unconstrained endpoint.
+     - The flow bench, which fails on any line of that report. Closed: the
+       report is empty, and the printed setup slack is the worst over
+       every path past the latches' borrowing (7.19 ns at slow, 9.11 ns at
+       fast).
+   * - R25
+     - Icarus 13 rejects concurrent assertions, or drops them with
+       "sorry", so a bench written with properties prints 0 failures with
+       no check run.
+     - serious
+     - Every check is procedural and counts failures, and the bench fails
+       on any line that begins with "sorry".
+     - ``scripts/logic_bench.tcl`` and its unit tests (a bench with a
+       "sorry" line fails), and the planted logic fault caught by the
+       check that ``start`` falls only after ``ready`` rose. Closed.
+   * - R26
+     - Every bench simulates the extracted core, so a planted fault in the
+       comparator's schematic moves nothing that the model reads.
+     - major
+     - The circuit fault that moves the model goes into a schematic block.
+     - The holdoff capacitor drawn ten times too large
+       (``tests/faults/holdoff_cap_tenfold.patch``), aimed at ``sndr``.
+       Closed: in a single run of the model bench at tt on the patched
+       netlist the holdoff reads 2804 ns and the SNDR falls to 8.6 dB; CI
+       runs it at ss_cold and ss_hot.
+   * - R27
+     - The loop benches injected 100, 80, 120 and 140 uV rms of seeded
+       noise, the 6 uA cut's estimates, while the present core estimates
+       80.0, 64.3, 89.3 and 99.8 uV, so the step row at ff_hot was judged
+       against 40 % more noise than the design has.
+     - major
+     - Inject the present estimate rounded up to the next 20 uV, naming the
+       runs, and refresh it whenever the comparator changes.
+     - ``benches/input_noise.spice``: 80, 80, 100 and 100 uV, from
+       ``signoff sim signoff/bootick.toml offset --corner C --samples 0``
+       on commit 1b3cf4d. Closed. The step bench at ff_hot gives 147
+       tokens against the ideal 145 with either noise (``signoff sim
+       signoff/bootick.toml step --corner ff_hot`` on commit f943111), so
+       its miss does not come from the stale figure.
