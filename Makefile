@@ -8,7 +8,7 @@ COSIM := build/logic/bootick_cosim.so
 LAYOUT := build/layout/comparator_core.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all logic layout layout-plot unit stimuli signoff test sim crossings records plot-tools clean
+.PHONY: all logic layout layout-plot unit stimuli signoff test sim crossings records plots plot-tools clean
 
 all: logic layout
 
@@ -75,6 +75,11 @@ sim: logic layout plot-tools
 # when a record fails, and the target then fails
 records: layout plot-tools
 	tclsh scripts/records.tcl
+
+# the datasheet's sine and linearity plots, from the runs of the last make test
+plots: plot-tools
+	tclsh scripts/plot_sine.tcl build/signoff/bootick/spec/sine/tt doc/sine_tt.png
+	tclsh scripts/plot_linearity.tcl build/signoff/bootick/spec/dac/tt doc/linearity_tt.png
 
 clean:
 	rm -rf build
