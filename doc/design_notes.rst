@@ -639,6 +639,24 @@ Registers left unclocked by the loop breaker
    ``-unclocked`` option (STA-0562), and ``-no_clock`` is its check for
    unclocked register and latch pins.
 
+Setup slack read zero at the latches
+   Both latches are clocked on their gates and their data arrive while
+   they are open, so OpenSTA showed each as borrowing with a slack of
+   exactly 0, and the worst setup slack printed 0.0000 ns at both corners,
+   a figure that said nothing. The timing script now takes, for each
+   borrowing latch path, the largest borrow less the borrow used, and times
+   the paths that carry the borrowed time at their own endpoints. The worst
+   setup slack is then the 10 ns bound on the handshake inputs, 7.19 ns at
+   slow and 9.11 ns at fast.
+
+Direction margin without the registers' setup
+   The margin of the shift edge over ``direction`` at the ring and chain
+   registers was 0.118 ns at the fast corner, with no setup time taken off.
+   A second pair of figures takes off each register's own derated setup
+   time: 0.157 ns at slow and 0.047 ns at fast, worst at the chain's
+   ``select[5]``. Both are positive, so no repair was made, but the fast
+   figure is thin.
+
 Layout
 ------
 

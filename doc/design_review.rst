@@ -11,7 +11,7 @@ signoff/bootick.toml`` (``make test``) on a clean clone of commit ebc2894 on
 come from ``make test`` on a clean clone of commit bff45ff on 2026-12-21,
 the fourth cut, with the comparator core extracted from its layout. Results
 that name the model, the logic bench or the flow, and the third round, come
-from ``make test`` on a clean clone of commit @CI@ on 2026-12-22 unless a
+from ``make test`` on a clean clone of commit 5caafcb on 2026-12-22 unless a
 single run is named. A finding whose test does not exist yet says so.
 
 .. list-table::
@@ -253,8 +253,8 @@ and are open.
      - The comparator bench is to print the time at which vin crosses each
        tap beside ``decision_ns``. Open, for the comparator's redesign; that
        figure is not built yet. The model bench measures the source's time
-       constant at each corner (``source_tau_ns``, 22.7 to 23.9 ns at tt,
-       ss_cold and ss_hot), and the datasheet states it.
+       constant at its corners (``source_tau_ns``, 22.7 ns at ss_hot and
+       23.9 ns at ss_cold), and the datasheet states it.
    * - R18
      - ss_hot, same step: the first-stage outputs balance about 40 ns after
        vin crosses, and the common-source output then slews about half a
@@ -289,7 +289,10 @@ and are open.
        models configuration. No solver or bridge setting was changed: logic
        bridges with 1 ns edges ran the ramp bench at tt 4.6 % faster
        (128 s against 135 s) and moved its tracking error by 0.4 %, which
-       is not worth a reference run of every bench. @CITIME@
+       is not worth a reference run of every bench. ``make test`` took 36 minutes (2177 s) on 8
+       cores, 229 minutes of bench runs, against the 30 that CI aims at
+       (``ci_time`` in ``signoff/pending``); 97 of those minutes are the 14
+       hold runs.
    * - R21
      - The string's halved units draw 114 to 151 uA from the references,
        46 to 60 uW, in a mote whose references come from its own supply.

@@ -41,7 +41,11 @@ Both comparators and their bias bank form the comparator core, which is
 drawn in Magic from the kit's device generators (`layout/comparator_core.tcl`)
 and simulated from its extracted netlist in every bench. The string, the
 holdoff timer and the kit buffers are schematic, and the logic runs as RTL
-in ngspice's d_cosim.
+in ngspice's d_cosim. A timed real-number model of the whole converter in
+Icarus Verilog (`model/bootick.sv`), which contains the logic's own RTL and
+takes its block parameters from transistor runs at the same corner, carries
+the SNDR and the long records, and the logic alone goes through the kit's
+stock OpenROAD flow (`flow/`). The datasheet is `doc/datasheet.rst`.
 
 ![comparator core layout](doc/comparator_core.png)
 
@@ -50,36 +54,43 @@ in ngspice's d_cosim.
 The whole circuit converts at every corner. On nine DC levels it issues no
 token at any corner or in any of 10 mismatch samples. Over one period of a
 full-scale 5 kHz sine at tt it issues 247 tokens against the 247 crossings
-of an ideal one-LSB-guard quantizer, tracks within 1.50 LSB and draws
-52.6 uW from vdda against 60 uW. Ramps hold their invariants at every
-corner, the full-span run has no step error, and steps give no token error
-at tt, ss_cold and ss_hot, while at ff_hot one landing 0.1 LSB short of a
-level draws an early token and one back (2 tokens). The delay from a 2 mV
-overdrive crossing to the settled tap is 131 to 215 ns against 200 ns (4 of
-96 steps over, at ss_hot and ff_hot): the taps settle in 37 to 50 ns
-against 55 ns, and the extracted comparators decide in 173 to 189 ns
-against a 60 ns budget. The comparator pair is sized by the offset rows
-(0.47 and 0.47 mV against 0.6 mV on the extracted core), and its input
-capacitance of 1.12 to 1.22 pF misses the 0.6 pF row. The string's units
-are two bars in parallel, so the references carry 114 to 151 uA. The string
-meets INL and DNL with wide margin and holds its guard within 1.8 % of an
-LSB. The drawn core is signed off for DRC, LVS and its offset rows. Every
-missed row, and everything not built yet, is listed in `signoff/pending`
-with its figure.
+of an ideal one-LSB-guard quantizer, tracks within 1.48 LSB and draws
+52.6 uW from vdda against 60 uW. The real-number model, with block
+parameters simulated at the same corner, gives an SNDR of 47.87 dB at
+ss_cold and 47.68 dB at ss_hot in a 20 kHz band against 40 dB (and the
+46 dB stretch), and over the same sine period at tt it issues 247 tokens
+like the transistors. The logic passes its self-checking Icarus bench and
+reset test, and routes through the kit's stock flow with no violation and
+positive slack and margins at the slow and fast Liberty corners. Ramps hold
+their invariants at every corner, the full-span run has no step error, and
+steps give no token error at tt, ss_cold and ss_hot, while at ff_hot one
+landing 0.1 LSB short of a level draws an early token and one back
+(2 tokens). The delay from a 2 mV overdrive crossing to the settled tap is
+131 to 215 ns against 200 ns (4 of 91 steps over, at ss_hot and ff_hot):
+the taps settle in 37 to 50 ns against 55 ns, and the extracted comparators
+decide in 173 to 189 ns against a 60 ns budget. The comparator pair is sized
+by the offset rows (0.47 and 0.47 mV against 0.6 mV on the extracted core),
+and its input capacitance of 1.12 to 1.22 pF misses the 0.6 pF row. The
+string's units are two bars in parallel, so the references carry 114 to
+151 uA. The string meets INL and DNL with wide margin and holds its guard
+within 1.8 % of an LSB. The drawn core is signed off for DRC, LVS and its
+offset rows. The four missed rows are listed in `signoff/pending` with
+their figures and their recorded attempts, and every row of the
+specification is built.
 
 The table is `spec/table.md` of both configurations as written by `make
-test` (`.ci/run`) on a clean clone of commit bff45ff on 2026-12-21, with
-`../shared` beside it. `.ci/run` exited 0: `signoff/bootick.toml` ended in
-`SIGNOFF OPEN`, every failing item listed in `signoff/pending`, and
-`signoff/core.toml` in `SIGNOFF PASS`. The Netlist column says what was
-simulated: every bench but the holdoff bench holds the comparator core as
-extracted from its layout (capacitance only), while the string, the holdoff
-timer and the kit cells are schematic and the logic runs as RTL in d_cosim.
-signoff's Status column says "on the schematic" for every row of the models
-configuration, whose other cells are schematic. The real-number model is
-not built. `doc/sine_tt.png` is the input against the DAC level from the
-sine bench of that run, drawn by `scripts/plot_sine.tcl` (`make sim` draws
-it again from a fresh run).
+test` (`.ci/run`) on a clean clone of commit 5caafcb on 2026-12-22, with
+`../shared` beside it. `.ci/run` exited 0 after 36 minutes (2177 s) on
+8 cores: `signoff/bootick.toml` ended in `SIGNOFF OPEN`, every failing item
+listed in `signoff/pending`, `signoff/core.toml` in `SIGNOFF PASS`, its
+three planted faults and the core's one were caught, and 217 unit tests
+passed. The Netlist column says what was simulated. signoff's Status column
+says "on the schematic" for every simulated row of the models
+configuration, because its string, timer and kit cells are schematic; the
+comparator core in them is its extracted layout (capacitance only). The
+plot is the input against the DAC level from the sine bench of that run,
+drawn by `scripts/plot_sine.tcl` (`make plots`); the datasheet has the
+model's spectrum and the string's INL and DNL.
 
 ![input against DAC level at tt](doc/sine_tt.png)
 
@@ -89,28 +100,28 @@ it again from a fresh run).
 | Lower comparator input offset sigma about its one-LSB guard, untrimmed, fixed-seed mismatch at typical | at most 0.6 | 0.46949 | mV | tt, sigma of 30 samples | 0.46949 | 0.46949 | met on the schematic | extracted core |
 | Tokens while a DC input steps through nine levels, each held 10 us after settling | at most 0 | 0 | tokens | tt | 0 | 0 | met on the schematic | extracted core, schematic string and holdoff |
 | Tokens during the nine DC holds, in each mismatch sample at typical | at most 0 | 0 | tokens | tt sample 1 | 0 | 0 | met on the schematic | extracted core, schematic string and holdoff |
-| Delay from a 2 mV overdrive crossing to the DAC tap settled within half an LSB | at most 200 | 214.8 | ns | ss_hot | 131.2 | 214.8 | missed on the schematic | extracted core, schematic string and holdoff |
+| Delay from a 2 mV overdrive crossing to the DAC tap settled within half an LSB | at most 200 | 215.1 | ns | ss_hot | 131.2 | 215.1 | missed on the schematic | extracted core, schematic string and holdoff |
 | DAC INL over all 128 codes, string with wire loads | at most 0.5 | 0.0796 | LSB | ss_hot | 0.0657 | 0.0796 | met on the schematic | schematic string, extracted core as load |
 | DAC DNL over all 128 codes, string with wire loads | at most 0.25 | 0.0828 | LSB | ss_hot | 0.0705 | 0.0828 | met on the schematic | schematic string, extracted core as load |
 | DAC INL over all 128 codes, in each mismatch sample at typical | at most 0.5 | 0.1285 | LSB | tt sample 6 | 0.0647 | 0.1285 | met on the schematic | schematic string, extracted core as load |
 | DAC DNL over all 128 codes, in each mismatch sample at typical | at most 0.25 | 0.0777 | LSB | tt sample 3 | 0.0688 | 0.0777 | met on the schematic | schematic string, extracted core as load |
-| Analog supply power while tracking a full-scale 5 kHz sine | at most 60 | 52.605 | uW | tt | 52.605 | 52.605 | met on the schematic | extracted core, schematic string and holdoff |
-| Largest distance between the input and the DAC level over one full-scale 5 kHz sine period | at most 2 | 1.496 | LSB | tt | 1.496 | 1.496 | met on the schematic | extracted core, schematic string and holdoff |
+| Analog supply power while tracking a full-scale 5 kHz sine | at most 60 | 52.59 | uW | tt | 52.59 | 52.59 | met on the schematic | extracted core, schematic string and holdoff |
+| Largest distance between the input and the DAC level over one full-scale 5 kHz sine period | at most 2 | 1.477 | LSB | tt | 1.477 | 1.477 | met on the schematic | extracted core, schematic string and holdoff |
 | Tokens whose settled tap did not move by one LSB their way, plus tap moves without a token, over one sine period | at most 0 | 0 | steps | tt | 0 | 0 | met on the schematic | extracted core, schematic string and holdoff |
-| Largest distance between the input and the DAC level on a ramp up and down across a segment boundary | at most 2 | 1.538 | LSB | ss_hot | 1.497 | 1.538 | met on the schematic | extracted core, schematic string and holdoff |
+| Largest distance between the input and the DAC level on a ramp up and down across a segment boundary | at most 2 | 1.546 | LSB | ss_hot | 1.497 | 1.546 | met on the schematic | extracted core, schematic string and holdoff |
 | Tokens whose settled tap did not move by one LSB their way, plus tap moves without a token, on the ramp | at most 0 | 0 | steps | tt | 0 | 0 | met on the schematic | extracted core, schematic string and holdoff |
 | Tokens issued on the ramp less the level crossings of an ideal one-LSB-guard quantizer, in magnitude | at most 0 | 0 | tokens | tt | 0 | 0 | met on the schematic | extracted core, schematic string and holdoff |
-| SNDR in a 20 kHz band for a full-scale 5 kHz sine, model with slow-corner block parameters | at least 40 |  | dB |  |  |  | not measured | not built |
-| SNDR stretch goal, model | at least 46 |  | dB |  |  |  | not measured (stretch) | not built |
-| Model token count over one sine period against the transistors' count | at most 2 |  | tokens |  |  |  | not measured | not built |
+| SNDR in a 20 kHz band for a full-scale 5 kHz sine, model with slow-corner block parameters | at least 40 | 47.678 | dB | ss_hot | 47.678 | 47.873 | met on the schematic | model, block parameters from the extracted core and the schematic string and timer |
+| SNDR stretch goal, model | at least 46 | 47.678 | dB | ss_hot | 47.678 | 47.873 | met on the schematic (stretch) | model, block parameters from the extracted core and the schematic string and timer |
+| Model token count over one sine period against the transistors' count | at most 2 | 0 | tokens | tt | 0 | 0 | met on the schematic | extracted core, schematic string and holdoff, and the model |
 | Analog supply power with the input held still, stretch goal | at most 25 | 50.578 | uW | tt | 50.578 | 50.578 | missed on the schematic (stretch) | extracted core, schematic string and holdoff |
-| Self-checking logic bench around the model | at most 0 |  | failures |  |  |  | not measured | not built |
-| Outputs that are unknown after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured | not built |
-| Worst setup slack of the routed logic, slow Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
-| Worst hold slack of the routed logic, slow Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
-| Worst setup slack of the routed logic, fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
-| Worst hold slack of the routed logic, fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
-| Routing, DRC and antenna violations of the routed logic | at most 0 |  | violations |  |  |  | not measured | not built |
+| Self-checking logic bench around the model | at most 0 | 0 | failures | tt | 0 | 0 | met | RTL in Icarus, inside the model |
+| Outputs that are unknown after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met | RTL in Icarus, inside the model |
+| Worst setup slack of the routed logic, slow Liberty corner, 5% derate | at least 0 | 7.185 | ns | tt | 7.185 | 7.185 | met | routed logic, OpenSTA |
+| Worst hold slack of the routed logic, slow Liberty corner, 5% derate | at least 0 | 0.7901 | ns | tt | 0.7901 | 0.7901 | met | routed logic, OpenSTA |
+| Worst setup slack of the routed logic, fast Liberty corner, 5% derate | at least 0 | 9.1141 | ns | tt | 9.1141 | 9.1141 | met | routed logic, OpenSTA |
+| Worst hold slack of the routed logic, fast Liberty corner, 5% derate | at least 0 | 0.2687 | ns | tt | 0.2687 | 0.2687 | met | routed logic, OpenSTA |
+| Routing, DRC and antenna violations of the routed logic | at most 0 | 0 | violations | tt | 0 | 0 | met | routed logic, the flow's router and antenna check |
 | Tokens issued on steps of 10 and 16 LSB landing 0.1, 0.5 and 0.9 LSB past a level, less the ideal quantizer's crossings, in magnitude | at most 0 | 2 | tokens | ff_hot | 0 | 2 | missed on the schematic | extracted core, schematic string and holdoff |
 | Comparator decision at 2 mV overdrive from rest points one and two LSB on the far side | at most 60 | 188.89 | ns | ff_hot | 172.9 | 188.89 | missed on the schematic | extracted core |
 | Comparator input capacitance at 1 MHz, largest of vin, vtop and vguard | at most 0.6 | 1.2205 | pF | ss_cold | 1.1163 | 1.2205 | missed on the schematic | extracted core |
@@ -122,35 +133,53 @@ it again from a fresh run).
 | Holdoff from start rising to ready rising | at least 250, at most 400 | 286.27 | ns | ff_hot | 286.27 | 359.59 | met on the schematic | schematic |
 | Tap settling to half an LSB after a one-LSB move, with the comparators as the load | at most 55 | 49.701 | ns | ss_hot | 36.821 | 49.701 | met on the schematic | schematic string, extracted core as load |
 | Largest error of the guard (vbot - vguard) against one LSB over all codes, in percent of an LSB | at most 3 | 1.3069 | % | ss_hot | 0.726 | 1.3069 | met on the schematic | schematic string, extracted core as load |
-| Least time from the code outputs settled to change rising, at the ports | at least 2 | 2.512 | ns | ff_hot | 2.512 | 3.135 | met on the schematic | extracted core, schematic string and holdoff |
+| Least time from the code outputs settled to change rising, at the ports | at least 2 | 2.512 | ns | ff_hot | 2.512 | 3.38 | met on the schematic | extracted core, schematic string and holdoff |
 | Tokens on a walk to the top rail and a full-span step to the bottom rail, less the ideal quantizer's crossings, in magnitude | at most 0 | 0 | tokens | tt | 0 | 0 | met on the schematic | extracted core, schematic string and holdoff |
 | Tokens whose settled tap did not move by one LSB their way, plus tap moves without a token, on the full-span run | at most 0 | 0 | steps | tt | 0 | 0 | met on the schematic | extracted core, schematic string and holdoff |
 | Tokens while the input is held 10 mV beyond either end of the span | at most 0 | 0 | tokens | tt | 0 | 0 | met on the schematic | extracted core, schematic string and holdoff |
 | Code while rst_n is pulled low in the middle of a run of tokens | at least 64, at most 64 | 64 | code | tt | 64 | 64 | met on the schematic | extracted core, schematic string and holdoff |
 | change while rst_n is pulled low in the middle of a run of tokens (1 is high) | at most 0 | 0 | level | tt | 0 | 0 | met on the schematic | extracted core, schematic string and holdoff |
+| Earliest change less the latest code or direction bit at the ports, from the direction latch's output, slow Liberty corner | at least 0 | 6.6885 | ns | tt | 6.6885 | 6.6885 | met | routed logic, OpenSTA |
+| Earliest change less the latest code or direction bit at the ports, from the direction latch's output, fast Liberty corner | at least 0 | 2.4622 | ns | tt | 2.4622 | 2.4622 | met | routed logic, OpenSTA |
+| Earliest shift edge at the ring and chain clock pins less the latest direction at their data pins, from the direction latch's output, slow Liberty corner | at least 0 | 0.4318 | ns | tt | 0.4318 | 0.4318 | met | routed logic, OpenSTA |
+| Earliest shift edge at the ring and chain clock pins less the latest direction at their data pins, from the direction latch's output, fast Liberty corner | at least 0 | 0.1182 | ns | tt | 0.1182 | 0.1182 | met | routed logic, OpenSTA |
+| Each ring and chain register's earliest shift edge less the latest direction at its data pin and its own derated setup time, worst register, from the direction latch's output, slow Liberty corner | at least 0 | 0.1567 | ns | tt | 0.1567 | 0.1567 | met | routed logic, OpenSTA |
+| Each ring and chain register's earliest shift edge less the latest direction at its data pin and its own derated setup time, worst register, from the direction latch's output, fast Liberty corner | at least 0 | 0.0473 | ns | tt | 0.0473 | 0.0473 | met | routed logic, OpenSTA |
 | Upper comparator input offset sigma on the extracted core, untrimmed, fixed-seed mismatch at typical | at most 0.6 | 0.47181 | mV | tt, sigma of 30 samples | 0.47181 | 0.47181 | met | extracted core |
 | Lower comparator input offset sigma about its one-LSB guard on the extracted core, untrimmed, fixed-seed mismatch at typical | at most 0.6 | 0.47045 | mV | tt, sigma of 30 samples | 0.47045 | 0.47045 | met | extracted core |
 
-The run took 79 minutes (4759 s) on 8 cores, against the 30 minutes that
-CI aims at (`ci_time` in `signoff/pending`). The minutes of each bench's
-runs, from `tclsh scripts/run_times.tcl build/signoff/bootick` on that run
-(wall clock of single-threaded runs, eight at a time on eight cores, with
-one further single-bench run of `make crossings` beside them):
+The long records that CI cannot afford run on the model with `make
+records`, and `doc/records.rst` holds their results: over 64 periods the
+SNDR is 47.89, 47.70 and 47.36 dB at ss_cold, ss_hot and tt (commit
+1c05c22, no record failed).
+
+The minutes of each bench's runs, from `tclsh scripts/run_times.tcl
+build/signoff/bootick` on that run: wall clock of single-threaded runs,
+eight at a time on eight cores, which is their CPU time (the flow runs on
+two threads for part of its 1.5 minutes). The runs add up to 229
+CPU-minutes, so a machine with two cores would need about 115 minutes for
+them alone, about CI's whole limit; the 14 hold runs are 97 of them. CI
+aims at 30 minutes (`ci_time` in `signoff/pending`). The span run started
+last and ran alone for its last 6 minutes.
 
 | Bench | Runs | Minutes, all runs | Minutes, longest run |
 |---|---|---|---|
-| comparator | 4 | 11.0 | 2.9 |
-| dac | 14 | 46.4 | 3.5 |
-| delay | 4 | 23.3 | 6.1 |
-| hold | 14 | 200.2 | 14.9 |
-| holdoff | 4 | 1.7 | 0.5 |
-| offset | 34 | 16.0 | 0.7 |
-| ramp | 4 | 39.2 | 10.3 |
-| rearm | 104 | 23.1 | 0.3 |
-| sine | 1 | 30.9 | 30.9 |
-| span | 1 | 17.0 | 17.0 |
-| step | 4 | 85.4 | 22.4 |
-| all | | 494.2 | |
+| agreement | 1 | 10.4 | 10.4 |
+| comparator | 4 | 3.9 | 1.1 |
+| dac | 14 | 18.7 | 1.6 |
+| delay | 4 | 13.2 | 3.5 |
+| flow | 1 | 1.5 | 1.5 |
+| hold | 14 | 96.8 | 8.3 |
+| holdoff | 4 | 0.6 | 0.2 |
+| logic | 1 | 0.2 | 0.2 |
+| model | 2 | 2.3 | 1.1 |
+| offset | 34 | 13.4 | 0.5 |
+| ramp | 4 | 15.6 | 4.5 |
+| rearm | 104 | 7.9 | 0.1 |
+| sine | 1 | 10.8 | 10.8 |
+| span | 1 | 6.2 | 6.2 |
+| step | 4 | 27.2 | 7.2 |
+| all | | 228.7 | |
 
 ## Sign-off
 
@@ -170,19 +199,27 @@ Both limits files are unchanged copies of the locked corners and rows.
 ## Use
 
 Two commands set up and test everything on a fresh machine with the tools
-of its image (ngspice with d_cosim, Verilator, Magic, netgen, KLayout, Tcl,
+of its image (ngspice with d_cosim, Verilator, Icarus Verilog, Magic,
+netgen, KLayout, OpenROAD and Yosys with the stock flow in `$FLOW_HOME`, Tcl,
 signoff):
 
 | Command | What it does |
 |---|---|
 | `make sim` | builds the logic and the layout, runs the sine bench at tt and writes `doc/sine_tt.png`, the input against the DAC level; it installs gnuplot (`gnuplot-nox`) when the machine has none |
-| `make test` | builds the logic and the layout, runs `signoff run` whole on both configurations, prints `signoff/pending`, then runs the unit tests of the measurement scripts; `.ci/run` calls it |
+| `make test` | builds the logic and the layout, runs `signoff run` whole on both configurations (the core's beside the models configuration, its output printed after), prints `signoff/pending`, then runs the unit tests of the measurement scripts; `.ci/run` calls it |
 
-Other targets: `make layout` builds the core's GDS under `build/layout/`,
-`make layout-plot` draws `doc/comparator_core.png` from it, `make crossings`
-runs each block bench at the corner crossings and writes
-`doc/crossings.rst`, `make unit` runs the unit tests alone and `make
-stimuli` rewrites the generated bench inputs.
+Other targets:
+
+| Command | What it does |
+|---|---|
+| `make records` | the long records that CI cannot afford, on the real-number model at ss_cold, ss_hot and tt, each with its own block runs: a 64-period spectrum, sweeps of amplitude and frequency, and the converter's linearity; writes `doc/records.rst` and `doc/spectrum_ss_cold.png`, failures too (about 16 minutes on 8 cores) |
+| `make plots` | draws `doc/sine_tt.png` and `doc/linearity_tt.png` from the runs of the last `make test` |
+| `make crossings` | runs each block bench at the corner crossings and writes `doc/crossings.rst` |
+| `make layout`, `make layout-plot` | build the core's GDS under `build/layout/`, and draw `doc/comparator_core.png` from it |
+| `make unit`, `make stimuli` | run the unit tests alone, and rewrite the generated bench inputs |
+
+The logic's flow runs alone with `tclsh flow/run.tcl` (work folder
+`build/flow`), the logic bench with `tclsh scripts/logic_bench.tcl`.
 
 ## Layout of the repository
 
@@ -191,8 +228,10 @@ stimuli` rewrites the generated bench inputs.
 | `cells/` | one hand-written SPICE subcircuit a block (`bias`, `comparator`, `comparator_core`, `dac`, `holdoff`), and the top `bootick.spice` |
 | `layout/` | the Magic Tcl script of the comparator core |
 | `rtl/` | the logic in SystemVerilog, and the d_cosim wrapper |
-| `benches/` | ngspice testbenches, `stimuli/` (generated by `scripts/stimuli.tcl`) and the crossings configuration |
-| `scripts/` | Tcl measurement, stimulus, run-time, crossing and plot scripts |
+| `model/` | the timed real-number model of the whole converter (`bootick.sv`, with the logic's own RTL), its file-driven testbench, the self-checking logic bench and the reset test |
+| `flow/` | the logic's stock OpenROAD flow for sky130hd: its top with the delay cells of `change`, configuration, constraints, run and timing scripts |
+| `benches/` | ngspice testbenches, `model/` (the model and agreement benches' deck templates), `stimuli/` (generated by `scripts/stimuli.tcl`), the seeded input noise and the crossings configuration |
+| `scripts/` | Tcl measurement, model, SNDR, record, stimulus, run-time, crossing and plot scripts |
 | `signoff/` | signoff configurations, locked limits and the pending list |
 | `tests/` | unit tests of the scripts, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | datasheet, design review, design notes, crossings and plots |
+| `doc/` | datasheet, design review, design notes, crossings, long records and plots |
