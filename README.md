@@ -181,6 +181,22 @@ last and ran alone for its last 6 minutes.
 | step | 4 | 27.2 | 7.2 |
 | all | | 228.7 | |
 
+The whole-circuit benches are planned in tokens and still microseconds,
+because a token's switching events cost far more than a microsecond with the
+input still. Fitted to the runs above, a token costs about 2.7 CPU-seconds
+and a still microsecond about 0.4, eight runs at a time on this machine. The
+tokens are counted at tt in that run, over the whole simulated time.
+
+| Bench | Runs | Simulated time a run (us) | Tokens a run | Minutes a run, mean |
+|---|---|---|---|---|
+| hold | 14 | 184 | 130 | 6.9 |
+| step | 4 | 126 | 155 | 6.8 |
+| sine | 1 | 204 | 249 | 10.8 |
+| agreement (its transistor sine) | 1 | 204 | 247 in its window | 9.5 |
+| span | 1 | 132 | 191 | 6.2 |
+| ramp | 4 | 50 | 79 | 3.9 |
+| delay | 4 | 40 | 25 | 3.3 |
+
 ## Sign-off
 
 The project is signed off by `signoff`, the sign-off command installed on
