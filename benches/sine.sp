@@ -10,7 +10,7 @@ Bootick sine bench: one period of a full-scale 5 kHz sine on the whole circuit
 vsignal signal 0 sin({center} {amplitude} {frequency} {tbegin})
 vack_select ack_select_unit 0 0
 
-* rst_n high for the first instant, low while the bias settles
+* rst_n high for the first instant, then low for 2 us from the operating point
 vreset reset_source 0 pwl(0 {vddd} 5n {vddd} 6n 0 2u 0 2.001u {vddd})
 rreset reset_source rst_n 100
 

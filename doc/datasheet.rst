@@ -46,7 +46,10 @@ Pins
    * - ``rst_n``
      - input
      - Asynchronous reset, active low: code 64, ``change``, ``direction``
-       and the controller cleared, ``start`` held high
+       and the controller cleared, ``start`` held high. In the d_cosim view
+       the registers reset only on a falling edge of ``rst_n``, so a
+       testbench raises ``rst_n`` once ``vddd`` is up and then pulls it low
+       (the chip's kit flip-flops reset on the level)
    * - ``change``, ``direction``
      - output
      - The token, four-phase with ``ack``: ``direction`` (1 is up) and
@@ -84,8 +87,9 @@ Operating conditions
    * - Acknowledge
      - returned 0 to 50 ns after each edge of ``change``
    * - Reset
-     - ``rst_n`` low for at least 2 us after the supplies and the bias
-       current are up
+     - ``rst_n`` low until the bias has settled after the supplies and the
+       bias current are up, tens of microseconds (the estimate is under
+       Stability and start-up)
 
 The signed-off corners:
 
@@ -511,12 +515,26 @@ Stability and start-up
 
 Bootick has no feedback amplifier and no self-biased block. The bias comes
 from the bench current and the comparators run open loop, so there is no
-stability figure to give. The one start-up time is the cascode bias, whose
-1 uA charges vcas, its 0.8 pF decoupling capacitor and the cascode gates,
-about 1.2 pF, to 0.86 V in about 1 us after the bias current appears (an
-estimate, 1.2 pF x 0.86 V / 1 uA; no power-up transient was simulated), so
-``rst_n`` must be held low for at least 2 us after the supply and the bias
-current are up, as every testbench does. The tracking loop rests when the
+stability figure to give. The start-up time is set by vbp, the comparators'
+pfet bias. Its decoupling capacitors go to ``vdda``, so vbp starts at
+``vdda``, and only the bias bank's 0.25 uA leg pulls it down, by the
+source-gate voltage of its lvt diode, about 0.5 V (the kit's long lvt pfet
+has a threshold of 0.45 V at tt). Its load is the gates of both comparators'
+lvt mirror loads, 24 devices of 5 by 20 um behind their local filters, about
+19.6 pF at the full oxide capacitance of 8.2 fF/um2; the filters' two 0.8 pF
+capacitors; the 0.2 pF decoupling capacitor; and the gates of the cascode
+source and the diode, about 1.6 pF: some 23 pF in all. By C x V / I, 23 pF x
+0.5 V / 0.25 uA, vbp comes down in about 46 us after the supplies and the
+bias current are up. This is an estimate: below threshold the gates hold
+less than their oxide capacitance, and the diode takes part of the 0.25 uA
+as vbp nears its rest, which slows the end. The cascode source's 1 uA
+charges vcas only once vbp has come down, so vcas settles with vbp and not
+before, and ``rst_n`` must stay low until then. Every testbench starts from
+a DC operating point with the bias settled, so none shows the power-up. In a
+power-up transient at tt (the supplies and the bias current ramped from zero
+over 1 us; not one of the project's benches), with ``rst_n`` released 2 us
+after the supplies were up, the loop was seen to issue tokens with the input
+held still until the bias had settled. The tracking loop rests when the
 input lies inside its two-LSB window, and the hold bench, which holds nine
 DC levels for 10 us each, is the check that it does.
 

@@ -246,9 +246,9 @@ Cascode bias started too slowly at ss_cold
    and the 0.25 uA cascode bias needed about 4 us to charge vcas, its
    0.8 pF and the four cascode gates, so the first stages had no current
    when the controller armed. The cascode bias now runs on 1 uA (source
-   w=8 l=20, diode w=1.68 l=20): the operating point finds vcas at 0.86 V,
-   and from zero it would charge in about 1 us (1.2 pF x 0.86 V / 1 uA,
-   not simulated).
+   w=8 l=20, diode w=1.68 l=20), and the operating point finds vcas at
+   0.86 V. From zero supplies vcas charges only once vbp has come down; the
+   datasheet's Stability and start-up gives that estimate.
 
 Attempts on the input capacitance
    The comparator bench read 1.24 pF at ss_cold on the third cut's

@@ -376,3 +376,10 @@ and are open.
        tokens against the ideal 145 with either noise (``signoff sim
        signoff/bootick.toml step --corner ff_hot`` on commit f943111), so
        its miss does not come from the stale figure.
+   * - R28
+     - ``rst_n`` released 2 us after a power-up from zero at tt: the loop
+       issued 11 tokens with the input still, while 0.25 uA pulled vbp's
+       tens of picofarads down.
+     - major
+     - Hold ``rst_n`` until the bias settles.
+     - Datasheet; circuit unchanged.

@@ -47,8 +47,8 @@ proc stimuli::header {bench} {
 }
 
 # rst_n with real edges: high for the first 0.1 ns only (the logic resets on
-# an edge, and in 5 ns the unreset logic could fire a token), low while the
-# bias settles, released at 2 us; 'again' adds a second pulse of 'width'
+# an edge, and in 5 ns the unreset logic could fire a token), low from the
+# operating point, released at 2 us; 'again' adds a second pulse of 'width'
 proc stimuli::reset {{again ""} {width 1e-6}} {
   variable edge
   set high "{vddd}"

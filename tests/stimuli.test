@@ -70,7 +70,7 @@ test stimuli-delay-overdrive {every delay step lands 2 mV past a trip level} -bo
 } -result 1
 
 
-test stimuli-reset {rst_n starts high, is low while the bias settles and is released at 2 us} -body {
+test stimuli-reset {rst_n starts high, is low from the operating point and is released at 2 us} -body {
   set text [stimuli::reset]
   regexp {pwl\(([^)]*)\)} $text -> body
   string map {"\n+ " ""} [string trim $body]

@@ -10,7 +10,7 @@ asensor %vd([noisy 0]) sensor_file
 .model sensor_file filesource (file="@INPUT@" amploffset=[0] amplscale=[1] timeoffset=0 timescale=1 amplstep=false)
 vack_select ack_select_unit 0 0
 
-* rst_n high for the first instant, low while the bias settles
+* rst_n high for the first instant, then low for 2 us from the operating point
 vreset reset_source 0 pwl(0 {vddd} 0.1n {vddd} 1.1n 0 2u 0 2.001u {vddd})
 rreset reset_source rst_n 100
 
