@@ -518,25 +518,26 @@ from the bench current and the comparators run open loop, so there is no
 stability figure to give. The start-up time is set by vbp, the comparators'
 pfet bias. Its decoupling capacitors go to ``vdda``, so vbp starts at
 ``vdda``, and only the bias bank's 0.25 uA leg pulls it down, by the
-source-gate voltage of its lvt diode, about 0.5 V (the kit's long lvt pfet
-has a threshold of 0.45 V at tt). Its load is the gates of both comparators'
-lvt mirror loads, 24 devices of 5 by 20 um behind their local filters, about
-19.6 pF at the full oxide capacitance of 8.2 fF/um2; the filters' two 0.8 pF
-capacitors; the 0.2 pF decoupling capacitor; and the gates of the cascode
-source and the diode, about 1.6 pF: some 23 pF in all. By C x V / I, 23 pF x
-0.5 V / 0.25 uA, vbp comes down in about 46 us after the supplies and the
-bias current are up. This is an estimate: below threshold the gates hold
-less than their oxide capacitance, and the diode takes part of the 0.25 uA
-as vbp nears its rest, which slows the end. The cascode source's 1 uA
-charges vcas only once vbp has come down, so vcas settles with vbp and not
-before, and ``rst_n`` must stay low until then. Every testbench starts from
-a DC operating point with the bias settled, so none shows the power-up. In a
-power-up transient at tt (the supplies and the bias current ramped from zero
-over 1 us; not one of the project's benches), with ``rst_n`` released 2 us
-after the supplies were up, the loop was seen to issue tokens with the input
-held still until the bias had settled. The tracking loop rests when the
-input lies inside its two-LSB window, and the hold bench, which holds nine
-DC levels for 10 us each, is the check that it does.
+source-gate voltage of its lvt diode, about 0.5 V (the kit's tt model gives
+that diode, w=2 l=20, a vth0 of -0.43 V). Its load is the gates of both
+comparators' lvt mirror loads, 24 devices of 5 by 20 um behind their local
+filters, about 19.6 pF at the full oxide capacitance of 8.2 fF/um2; the
+filters' two 0.8 pF capacitors; the 0.2 pF decoupling capacitor; and the
+gates of the cascode source and the diode, about 1.6 pF: some 23 pF in all.
+By C x V / I, 23 pF x 0.5 V / 0.25 uA, vbp comes down in about 46 us after
+the supplies and the bias current are up. This is an estimate: below
+threshold the gates hold less than their oxide capacitance, and the diode
+takes part of the 0.25 uA as vbp nears its rest, which slows the end. The
+cascode source's 1 uA charges vcas only once vbp has come down, so vcas
+settles with vbp and not before, and ``rst_n`` must stay low until then.
+Every testbench starts from a DC operating point with the bias settled, so
+none shows the power-up. In a power-up transient at tt (the supplies and the
+bias current ramped from zero over 1 us; not one of the project's benches),
+with ``rst_n`` released 2 us after the supplies were up, the loop was seen
+to issue tokens with the input held still until the bias had settled. The
+tracking loop rests when the input lies inside its two-LSB window, and the
+hold bench, which holds nine DC levels for 10 us each, is the check that it
+does.
 
 Definitions
 -----------
